@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the plan. Each
+finding below has a failing case, a severity, the fix taken (or the reason for none) and the bench or
+run that covers it. Findings D1 to D4 came from a second reading of the plan against the
+specification, after the first cut of the macro existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A correct read of a 0 gives v(SA_P) - v(SA_N) of about -105 mV, below the 60 mV minimum, so every
+       read of a 0 would fail the split row.
+     - Serious
+     - The split is multiplied by the sign of the expected bit, so a correct read is positive and a split in
+       the wrong direction fails.
+     - ``read`` (reads of 0000 and 1111 on near and far rows, split_mv per slice); measurement test
+       ``test_split_is_signed_by_the_expected_bit``
+   * - R2
+     - Edge-triggered input registers settle after CKI rises, so back-to-back reads of different rows pulse
+       the old row's wordline, and a read after a write keeps the old write driver on.
+     - Serious
+     - CE, WE, TRIM_EN, A and D pass through latches that are transparent while CLK is low, so the row path
+       starts from settled inputs.
+     - ``read`` (rows 15, 0, 0, 15 back to back with opposite data; a read right after a write), ``pattern``
+   * - R3
+     - The split budget did not close: 25 uA into 20 fF plus the detector and SAE buffer delay gave 180 to
+       240 mV at tt whatever the replica count.
+     - Serious
+     - The sensed capacitance is stated, the read current has a window, the replica wordline leads the real
+       one by about the buffer delay, and the replica count is chosen from simulated delays.
+     - ``bitline_split`` at tt, ss and ff (split_mv is printed at every corner, met or not)
+   * - R4
+     - Trim added on one side only compresses the last step by 12 to 23 %, so the step window of
+       1.3 to 2.5 mV cannot hold over corners.
+     - Serious
+     - Each weight is two halves, one on each side at bit 0 and both on the signed side at bit 1, so the
+       total trim width is constant.
+     - ``trim_step`` and ``trim_range`` at tt, ss and ff (all 62 steps, so the first and the last)
+   * - R5
+     - The checkerboard covered 64 of the 256 cells, and the CPU time of CI was under-counted.
+     - Serious
+     - The pattern runs once per column address, every cell written and read, the others starting from the
+       pattern; three corners in CI, the crossings outside it.
+     - ``pattern_typical`` and ``pattern`` (column 0 to 3); CI wall time printed by the CI script
+   * - R6
+     - In a write, precharge and equalize came back while the wordline was still high, putting a write-like
+       bias on the twelve half-selected cells.
+     - Serious
+     - Precharge returns only after the dummy wordline, at the end of a full copy of the row path, has
+       fallen.
+     - ``pattern`` counts every cycle with a wordline above 0.1 VDD while PCH_N is below VDD/2 as an
+       error; ``read`` prints the same count
+   * - R7
+     - An unlatched TRIM_EN changing mid-cycle cut a write issued on the same edge to a runt.
+     - Serious
+     - TRIM_EN is latched with the other inputs; the controller changes it on the falling edge and waits one
+       cycle before its first vote.
+     - ``read`` (a write in the cycle on whose falling edge TRIM_EN rises, read back after the strobes)
+   * - R8
+     - A trial code launched on the strobe edge raced the sense amplifier.
+     - Minor
+     - Codes change on the falling edge, while the slices are in reset.
+     - ``trim_search``; ``read`` changes TRIM on falling edges
+   * - R9
+     - .noise has no operating point to stand on in a clocked latch.
+     - Minor
+     - The noise bench holds the integration nodes at their mid-integration voltage from a transient in the
+       same deck, and reports an estimate.
+     - ``sense_noise``
+   * - R10
+     - The first read could find no Q edge, since Q starts from the latch's power-up state.
+     - Minor
+     - The bench begins with a read of the complement and searches each edge in its own cycle; a read with
+       no edge prints 99 ns.
+     - ``read``; ``test_access_fails_on_a_missing_edge_a_wrong_value_or_a_glitch``
+   * - R11
+     - Trim votes depended on CE and WE, which the controller does not drive.
+     - Minor
+     - With TRIM_EN high every cycle is a strobe.
+     - ``read`` (trim strobes with CE low and WE high)
+   * - R12
+     - Flip-flop clock-to-Q and the decoder budget put the slow access above the stretch row.
+     - Minor
+     - The input latches of R2 start the row path at CKI.
+     - ``access_time_slow`` (stretch)
+   * - D1
+     - Inputs applied just after hold during a write reach the open row once CLK falls, before the wordline
+       has ended; a read after a write could release SAE from the discharged replica.
+     - Serious
+     - The input latches reopen only when CLK and the dummy wordline are both low, and SAE is gated by the
+       timing clock.
+     - ``read`` and ``pattern`` change every input 0.3 ns after the rising edge and count a Q change in a
+       write cycle as an error
+   * - D2
+     - A single PCH_N held low in trim mode would also hold the replica bitline high, so SAE never fires.
+     - Serious
+     - The replica column has its own precharge control from the timing clock and the dummy wordline.
+     - ``read`` ends with four trim strobes at codes +31 and -31 (trim_errors counts a wrong Q or a
+       wordline above 0.1 VDD)
+   * - D3
+     - Aliased rows or swapped data bits pass the checkerboard, since the physical checkerboard writes only
+       0000 and 1111 and aliased rows share parity.
+     - Serious
+     - Listed in the pending rows: a row-number pattern on one column address is not built yet.
+     - none yet
+   * - D4
+     - No run gives the drift of a code found at typical and used at the other corners.
+     - Serious
+     - Listed in the pending rows: the drift target is not built yet.
+     - none yet

@@ -1,0 +1,261 @@
+#!/usr/bin/env python3
+"""Macro benches from cycle schedules."""
+
+import json
+import sys
+from pathlib import Path
+
+ROWS, WORDS_PER_ROW, BITS = 16, 4, 4
+PERIOD_NS, HIGH_NS, START_NS, EDGE_NS = 10.0, 5.0, 2.0, 0.1
+HOLD_NS = 0.3
+OUT = Path(__file__).resolve().parent.parent / "benches"
+
+
+def checkerboard(row, column):
+    """Stored bit of a physical cell in the checkerboard."""
+    return (row + column) % 2
+
+
+def word_address(row, word):
+    return row * WORDS_PER_ROW + word
+
+
+def start_memory(overrides=()):
+    """Physical cell contents at time zero: the checkerboard, with some words replaced."""
+    memory = {(row, column): checkerboard(row, column) for row in range(ROWS) for column in range(16)}
+    for row, word, value in overrides:
+        for bit in range(BITS):
+            memory[(row, 4 * bit + word)] = (value >> bit) & 1
+    return memory
+
+
+def read_word(memory, row, word):
+    return sum(memory[(row, 4 * bit + word)] << bit for bit in range(BITS))
+
+
+class Schedule:
+    """A list of cycles with the pin levels and the Q word expected at the end of each."""
+
+    def __init__(self, memory):
+        self.memory = dict(memory)
+        self.start = dict(memory)
+        self.cycles = []
+        self.q = None
+
+    def read(self, row, word, measured=True):
+        value = read_word(self.memory, row, word)
+        self.q = value
+        self.cycles.append(dict(kind="read", row=row, word=word, data=0, code=0, expect=value, measured=measured))
+
+    def write(self, row, word, value):
+        for bit in range(BITS):
+            self.memory[(row, 4 * bit + word)] = (value >> bit) & 1
+        self.cycles.append(dict(kind="write", row=row, word=word, data=value, code=0, expect=self.q, measured=False))
+
+    def strobe(self, code):
+        """A trim strobe with every slice at the same signed code; inputs equal, so the sign of a large code decides."""
+        self.q = 0b1111 if code > 0 else 0b0000
+        self.cycles.append(dict(kind="trim", row=0, word=0, data=0, code=code, expect=self.q, measured=True))
+
+
+def pins(cycle):
+    """Levels (0 or 1) of the input pins for one cycle."""
+    address = word_address(cycle["row"], cycle["word"])
+    levels = {"CE": int(cycle["kind"] != "trim"), "WE": int(cycle["kind"] in ("write", "trim")), "TRIM_EN": int(cycle["kind"] == "trim")}
+    levels |= {f"A{bit}": (address >> bit) & 1 for bit in range(6)}
+    levels |= {f"D{bit}": (cycle["data"] >> bit) & 1 for bit in range(BITS)}
+    return levels
+
+
+def trim_levels(code):
+    sign, magnitude = int(code < 0), abs(code)
+    bits = [(magnitude >> bit) & 1 for bit in range(5)] + [sign]
+    return {f"TRIM{6 * slice_ + bit}": bits[bit] for slice_ in range(4) for bit in range(6)}
+
+
+def pwl(points):
+    """A PWL text from (time_ns, level) steps, each a 100 ps edge, in units of vdd."""
+    text, level = [f"0 {{{points[0][1]}*vdd}}"], points[0][1]
+    for time, value in points[1:]:
+        if value != level:
+            text += [f"{time:.3f}n {{{level}*vdd}}", f"{time + EDGE_NS:.3f}n {{{value}*vdd}}"]
+            level = value
+    return "PWL(" + " ".join(text) + ")"
+
+
+def rise(index):
+    return START_NS + index * PERIOD_NS
+
+
+def sources(schedule):
+    """PWL sources, and the kit buffers that drive the macro pins from them."""
+    names = ["CLK", "CE", "WE", "TRIM_EN", *(f"A{bit}" for bit in range(6)), *(f"D{bit}" for bit in range(BITS)),
+             *(f"TRIM{bit}" for bit in range(24))]
+    steps = {name: [] for name in names}
+    clock = [(0.0, 0)]
+    for index, cycle in enumerate(schedule.cycles):
+        clock += [(rise(index), 1), (rise(index) + HIGH_NS, 0)]
+        # Inputs change just after hold, early in the previous high phase; trim codes on the falling edge.
+        change = rise(index - 1) + HOLD_NS if index else 0.0
+        for name, level in pins(cycle).items():
+            steps[name].append((change, level))
+        trim_change = rise(index - 1) + HIGH_NS if index else 0.0
+        for name, level in trim_levels(cycle["code"]).items():
+            steps[name].append((trim_change, level))
+    steps["CLK"] = clock
+    lines = []
+    for name in names:
+        node = name.lower()
+        lines.append(f"V{node} {node}_s 0 {pwl(steps[name])}")
+        lines.append(f"Xb{node} {name} {node}_s VIO 0 {'sg13g2_buf_4' if name == 'CLK' else 'sg13g2_buf_1'}")
+    return lines
+
+
+def initial_conditions(memory):
+    lines = []
+    for (row, column), bit in sorted(memory.items()):
+        q, qb = ("{vdd}", "0") if bit else ("0", "{vdd}")
+        lines.append(f".ic v(xdut.xarray.xc_{row}_{column}.q)={q} v(xdut.xarray.xc_{row}_{column}.qb)={qb}")
+    return lines
+
+
+TOP = ("xdut Q0 Q1 Q2 Q3 CLK CE WE TRIM_EN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 "
+       + " ".join(f"TRIM{bit}" for bit in range(24)) + " VDD 0 arksense")
+
+
+def deck(title, schedule, saves, data_file, extra=(), finals=(), options=()):
+    stop = rise(len(schedule.cycles)) + 0.5
+    lines = [title, "* Generated by scripts/gen_benches.py; edit the generator, not this deck.",
+             ".include ../spice/arksense.spice", *options, "",
+             "* supplies, the macro's own and the drivers'", "Vdd VDD 0 {vdd}", "Vio VIO 0 {vdd}", "",
+             "* macro", *_wrap(TOP), "", "* output loads"]
+    for bit in range(BITS):
+        lines += [f"Cq{bit} Q{bit} 0 20f", f"Xl{bit} ql{bit} Q{bit} VIO 0 sg13g2_inv_1"]
+    lines += ["", "* pin drivers", *sources(schedule), "", "* stored pattern", *initial_conditions(schedule.start), *extra, "",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join([*saves, *finals]), f"tran 0.5n {stop:.1f}n", f"wrdata {data_file} " + " ".join(saves)]
+    if finals:
+        lines += ["let last = length(time) - 1", *(f"print {node}[last]" for node in finals)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _wrap(line, width=100):
+    out, current = [], ""
+    for word in line.split():
+        if current and len(current) + len(word) > width:
+            out.append(current)
+            current = "+"
+        current += (" " if current else "") + word
+    return out + [current]
+
+
+def expectations(schedule):
+    return {"generator": "scripts/gen_benches.py", "period_ns": PERIOD_NS, "start_ns": START_NS, "high_ns": HIGH_NS,
+            "cycles": [{key: cycle[key] for key in ("kind", "row", "word", "expect", "measured")} for cycle in schedule.cycles],
+            "final": {f"{row}_{column}": bit for (row, column), bit in sorted(schedule.memory.items())}}
+
+
+def read_schedule():
+    schedule = Schedule(start_memory(overrides=[(9, 3, 0b0101)]))
+    schedule.read(0, 0, measured=False)  # complement of the first measured read
+    schedule.read(15, 0)
+    schedule.read(0, 2)
+    schedule.read(0, 1)
+    schedule.read(15, 1)
+    schedule.write(6, 1, 0b1010)
+    schedule.read(6, 1)
+    schedule.read(9, 3)
+    schedule.write(9, 0, 0b1010)  # trim mode starts on the next edge
+    for code in (31, -31, 31, -31):
+        schedule.strobe(code)
+    schedule.read(9, 0)
+    schedule.read(9, 3)
+    return schedule
+
+
+def pattern_schedule(column):
+    """Inverse checkerboard, then checkerboard, written to the 64 cells of one column address and read back."""
+    schedule = Schedule(start_memory())
+    for inverse in (1, 0):
+        for row in range(ROWS):
+            value = 0b1111 if (checkerboard(row, column) ^ inverse) else 0b0000
+            schedule.write(row, column, value)
+        for row in range(ROWS):
+            schedule.read(row, column)
+    return schedule
+
+
+def address_schedule():
+    """Each row's number written as data to column address 0 and read back, so aliased rows or swapped data bits show."""
+    schedule = Schedule(start_memory())
+    for row in range(ROWS):
+        schedule.write(row, 0, row)
+    for row in range(ROWS):
+        schedule.read(row, 0)
+    return schedule
+
+
+def power_schedule():
+    schedule = Schedule(start_memory())
+    schedule.read(0, 0, measured=False)
+    for index in range(10):
+        schedule.read(index % 2, 0)
+    return schedule
+
+
+MACRO_NODES = ["v(CLK)", "v(Q0)", "v(Q1)", "v(Q2)", "v(Q3)", "v(xdut.SAE)", "v(xdut.PCH_N)"]
+SPLIT_NODES = [f"v(xdut.SA_P{bit})" for bit in range(BITS)] + [f"v(xdut.SA_N{bit})" for bit in range(BITS)]
+WORDLINES = [f"v(xdut.WL{row})" for row in range(ROWS)]
+
+
+def main():
+    read = read_schedule()
+    (OUT / "read.sp").write_text(deck("Arksense read: access time and bitline split at sense-enable", read,
+                                      MACRO_NODES + SPLIT_NODES + WORDLINES, "read.dat",
+                                      options=["* A tighter tolerance holds the split and access figures to about 0.5 %.",
+                                               ".options reltol=1e-4"]))
+    (OUT / "read.json").write_text(json.dumps(expectations(read), indent=1) + "\n")
+
+    # The column address is a row parameter, so one deck serves all four; its schedule is chosen by a .param.
+    for column in range(4):
+        schedule = pattern_schedule(column)
+        (OUT / f"pattern{column}.json").write_text(json.dumps(expectations(schedule), indent=1) + "\n")
+    schedule = pattern_schedule(0)
+    text = deck("Arksense pattern: checkerboard and inverse on every cell of one column address", schedule,
+                MACRO_NODES + WORDLINES, "pattern.dat", extra=["", "* column address", ".param column=0"],
+                finals=[f"v(xdut.xarray.xc_{row}_{column}.q)" for row in range(ROWS) for column in range(16)])
+    text = _column_sources(text)
+    (OUT / "pattern.sp").write_text(text)
+
+    address = address_schedule()
+    (OUT / "address.json").write_text(json.dumps(expectations(address), indent=1) + "\n")
+    (OUT / "address.sp").write_text(deck("Arksense address: each row's number written to column address 0 and read back", address,
+                                         MACRO_NODES + WORDLINES, "pattern.dat",
+                                         finals=[f"v(xdut.xarray.xc_{row}_{column}.q)" for row in range(ROWS) for column in range(16)]))
+
+    power = power_schedule()
+    text = deck("Arksense power: continuous reads at 100 MHz", power, ["v(CLK)", "v(Q0)", "v(VDD)", "i(Vdd)"], "power.dat")
+    first, last = rise(1), rise(11)
+    text = text.replace(".endc", f"let supply_power = -v(VDD) * i(Vdd)\n"
+                                 f"meas tran energy integ supply_power from={first}n to={last}n\n"
+                                 f"let power_mw = energy / {(last - first) * 1e-9:g} * 1e3\nprint power_mw\n.endc")
+    (OUT / "power.sp").write_text(text)
+    (OUT / "power.json").write_text(json.dumps(expectations(power), indent=1) + "\n")
+    print(f"wrote {OUT}/read.sp, pattern.sp, address.sp, power.sp and their expectations")
+
+
+def _column_sources(text):
+    """A0 and A1 follow the column parameter rather than the schedule of column 0."""
+    out = []
+    for line in text.split("\n"):
+        if line.startswith("Va0 "):
+            line = "Va0 a0_s 0 {vdd*(column-2*floor(column/2))}"
+        elif line.startswith("Va1 "):
+            line = "Va1 a1_s 0 {vdd*floor(column/2)}"
+        out.append(line)
+    return "\n".join(out)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,237 @@
+* Arksense sense amplifiers
+
+.subckt sense_core SO0 SO1 SO2 SO3 SA_P0 SA_P1 SA_P2 SA_P3 SA_N0 SA_N1 SA_N2 SA_N3 SAE
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11
++ TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 VDD VSS
+X0 SO0 SA_P0 SA_N0 SAE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS sense_core_slice
+X1 SO1 SA_P1 SA_N1 SAE TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 VDD VSS sense_core_slice
+X2 SO2 SA_P2 SA_N2 SAE TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 VDD VSS sense_core_slice
+X3 SO3 SA_P3 SA_N3 SAE TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 VDD VSS sense_core_slice
+
+* SAE wire estimate, 60 um across four slices
+C0 SAE VSS 12f
+.ends
+
+.subckt sense_core_slice SO INP INN SAE T0 T1 T2 T3 T4 TS VDD VSS
+
+* input pair and tail
+XN0 dp INP tail VSS sg13_lv_nmos w=9.6u l=0.26u ng=8 $ 0.26u keeps the 2 nm length error near 1%
+XN1 dn INN tail VSS sg13_lv_nmos w=9.6u l=0.26u ng=8
+XN2 tail SAE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+
+* latch
+XN3 outn outp dp VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XN4 outp outn dn VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XP0 outn outp VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XP1 outp outn VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+
+* reset
+XP2 outn SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XP3 outp SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XP4 dp SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XP5 dn SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* output buffers, equal latch loads in either SR state
+XP6 set outn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN5 set outn VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XP7 clr outp VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN6 clr outp VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+
+* SR latch
+XP8 nq clr VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XP9 q qb nq VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN7 q clr VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN8 q qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP10 nqb set VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XP11 qb q nqb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN9 qb set VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN10 qb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* output driver
+XP12 SO qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XN11 SO qb VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+
+* sign
+XP13 tsb TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN12 tsb TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* weight 1 select
+XP14 ysn0 T0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP15 ysn0 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN13 ysn0 T0 nys0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN14 nys0 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP16 xsn0 T0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP17 xsn0 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN15 xsn0 T0 nxs0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN16 nxs0 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP18 bn0 ysn0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN17 bn0 ysn0 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XP19 ap0 bn0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN18 ap0 bn0 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XP20 bp0 xsn0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN19 bp0 xsn0 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XP21 an0 bp0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN20 an0 bp0 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+
+* weight 1 halves, gates switched to the input or to ground
+XN21 dp gap0 tail VSS sg13_lv_nmos w=0.17u l=0.45u ng=1 $ half unit, its L sets the step and 0.17u makes up the fixed loss of a small weight
+XN22 INP ap0 gap0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ single finger at every weight keeps the junction per unit equal
+XP22 INP bn0 gap0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN23 gap0 bn0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XN24 dp gbp0 tail VSS sg13_lv_nmos w=0.17u l=0.45u ng=1
+XN25 INP bp0 gbp0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP23 INP an0 gbp0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN26 gbp0 an0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XN27 dn gan0 tail VSS sg13_lv_nmos w=0.17u l=0.45u ng=1
+XN28 INN an0 gan0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP24 INN bp0 gan0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN29 gan0 bp0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XN30 dn gbn0 tail VSS sg13_lv_nmos w=0.17u l=0.45u ng=1
+XN31 INN bn0 gbn0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP25 INN ap0 gbn0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN32 gbn0 ap0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* weight 2 select
+XP26 ysn1 T1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP27 ysn1 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN33 ysn1 T1 nys1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN34 nys1 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP28 xsn1 T1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP29 xsn1 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN35 xsn1 T1 nxs1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN36 nxs1 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP30 bn1 ysn1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=2
+XN37 bn1 ysn1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=2
+XP31 ap1 bn1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=2
+XN38 ap1 bn1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=2
+XP32 bp1 xsn1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=2
+XN39 bp1 xsn1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=2
+XP33 an1 bp1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=2
+XN40 an1 bp1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=2
+
+* weight 2 halves, gates switched to the input or to ground
+XN41 dp gap1 tail VSS sg13_lv_nmos w=0.32u l=0.45u ng=2
+XN42 INP ap1 gap1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XP34 INP bn1 gap1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN43 gap1 bn1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN44 dp gbp1 tail VSS sg13_lv_nmos w=0.32u l=0.45u ng=2
+XN45 INP bp1 gbp1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XP35 INP an1 gbp1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN46 gbp1 an1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN47 dn gan1 tail VSS sg13_lv_nmos w=0.32u l=0.45u ng=2
+XN48 INN an1 gan1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XP36 INN bp1 gan1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN49 gan1 bp1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN50 dn gbn1 tail VSS sg13_lv_nmos w=0.32u l=0.45u ng=2
+XN51 INN bn1 gbn1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XP37 INN ap1 gbn1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN52 gbn1 ap1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* weight 4 select
+XP38 ysn2 T2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP39 ysn2 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN53 ysn2 T2 nys2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN54 nys2 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP40 xsn2 T2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP41 xsn2 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN55 xsn2 T2 nxs2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN56 nxs2 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP42 bn2 ysn2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=4
+XN57 bn2 ysn2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=4
+XP43 ap2 bn2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=4
+XN58 ap2 bn2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=4
+XP44 bp2 xsn2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=4
+XN59 bp2 xsn2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=4
+XP45 an2 bp2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=4
+XN60 an2 bp2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=4
+
+* weight 4 halves, gates switched to the input or to ground
+XN61 dp gap2 tail VSS sg13_lv_nmos w=0.62u l=0.45u ng=4
+XN62 INP ap2 gap2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XP46 INP bn2 gap2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XN63 gap2 bn2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XN64 dp gbp2 tail VSS sg13_lv_nmos w=0.62u l=0.45u ng=4
+XN65 INP bp2 gbp2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XP47 INP an2 gbp2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XN66 gbp2 an2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XN67 dn gan2 tail VSS sg13_lv_nmos w=0.62u l=0.45u ng=4
+XN68 INN an2 gan2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XP48 INN bp2 gan2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XN69 gan2 bp2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XN70 dn gbn2 tail VSS sg13_lv_nmos w=0.62u l=0.45u ng=4
+XN71 INN bn2 gbn2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XP49 INN ap2 gbn2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XN72 gbn2 ap2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+
+* weight 8 select
+XP50 ysn3 T3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP51 ysn3 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN73 ysn3 T3 nys3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN74 nys3 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP52 xsn3 T3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP53 xsn3 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN75 xsn3 T3 nxs3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN76 nxs3 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP54 bn3 ysn3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=8
+XN77 bn3 ysn3 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=8
+XP55 ap3 bn3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=8
+XN78 ap3 bn3 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=8
+XP56 bp3 xsn3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=8
+XN79 bp3 xsn3 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=8
+XP57 an3 bp3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=8
+XN80 an3 bp3 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=8
+
+* weight 8 halves, gates switched to the input or to ground
+XN81 dp gap3 tail VSS sg13_lv_nmos w=1.2u l=0.45u ng=8
+XN82 INP ap3 gap3 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
+XP58 INP bn3 gap3 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN83 gap3 bn3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XN84 dp gbp3 tail VSS sg13_lv_nmos w=1.2u l=0.45u ng=8
+XN85 INP bp3 gbp3 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
+XP59 INP an3 gbp3 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN86 gbp3 an3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XN87 dn gan3 tail VSS sg13_lv_nmos w=1.2u l=0.45u ng=8
+XN88 INN an3 gan3 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
+XP60 INN bp3 gan3 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN89 gan3 bp3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XN90 dn gbn3 tail VSS sg13_lv_nmos w=1.2u l=0.45u ng=8
+XN91 INN bn3 gbn3 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
+XP61 INN ap3 gbn3 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN92 gbn3 ap3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+
+* weight 16 select
+XP62 ysn4 T4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP63 ysn4 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN93 ysn4 T4 nys4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN94 nys4 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP64 xsn4 T4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP65 xsn4 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN95 xsn4 T4 nxs4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN96 nxs4 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP66 bn4 ysn4 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=16
+XN97 bn4 ysn4 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=16
+XP67 ap4 bn4 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=16
+XN98 ap4 bn4 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=16
+XP68 bp4 xsn4 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=16
+XN99 bp4 xsn4 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=16
+XP69 an4 bp4 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=16
+XN100 an4 bp4 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=16
+
+* weight 16 halves, gates switched to the input or to ground
+XN101 dp gap4 tail VSS sg13_lv_nmos w=2.4u l=0.45u ng=16
+XN102 INP ap4 gap4 VSS sg13_lv_nmos w=4.8u l=0.13u ng=1
+XP70 INP bn4 gap4 VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
+XN103 gap4 bn4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
+XN104 dp gbp4 tail VSS sg13_lv_nmos w=2.4u l=0.45u ng=16
+XN105 INP bp4 gbp4 VSS sg13_lv_nmos w=4.8u l=0.13u ng=1
+XP71 INP an4 gbp4 VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
+XN106 gbp4 an4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
+XN107 dn gan4 tail VSS sg13_lv_nmos w=2.4u l=0.45u ng=16
+XN108 INN an4 gan4 VSS sg13_lv_nmos w=4.8u l=0.13u ng=1
+XP72 INN bp4 gan4 VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
+XN109 gan4 bp4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
+XN110 dn gbn4 tail VSS sg13_lv_nmos w=2.4u l=0.45u ng=16
+XN111 INN bn4 gbn4 VSS sg13_lv_nmos w=4.8u l=0.13u ng=1
+XP73 INN ap4 gbn4 VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
+XN112 gbn4 ap4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
+.ends
