@@ -7,9 +7,22 @@ BENCH ?= read
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := spice/array.spice benches/read.sp benches/pattern.sp benches/address.sp benches/power.sp
 
-.PHONY: all generated rtl unit signoff test read bench blocks check-generated clean
+BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
+BLOCK_CORNERS ?= tt ss ff
+
+export PDK = ihp-sg13g2
+
+.PHONY: all setup generated rtl unit signoff test read bench blocks check-generated clean
 
 all: generated rtl
+
+# packages, on a fresh machine
+setup:
+	@if [ "$$(id -u)" = 0 ] && command -v apt-get >/dev/null; then \
+	  DEBIAN_FRONTEND=noninteractive apt-get update -qq && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch rsync git >/dev/null; \
+	fi
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
 # generated netlists and benches
 generated: $(GENERATED)
@@ -42,14 +55,22 @@ signoff: all
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: check-generated unit signoff
+test: setup check-generated unit signoff
 
 # one bench at one corner while designing
-read: all
-	$(SIGNOFF) sim signoff/arksense.toml read --corner $(CORNER) | grep -E '^\s*(access_ns|split_mv)|access_ns|split_mv'
+read: setup all
+	$(SIGNOFF) sim signoff/arksense.toml read --corner $(CORNER) --out build/signoff/read-$(CORNER) | grep -E 'access_ns|split_mv'
 
 bench: all
-	$(SIGNOFF) sim signoff/arksense.toml $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim signoff/arksense.toml $(BENCH) --corner $(CORNER) --out build/signoff/$(BENCH)-$(CORNER)
+
+# block decks at named corners, results kept in build/blocks
+blocks:
+	@for deck in $(BLOCK_DECKS); do \
+	  for corner in $(BLOCK_CORNERS); do \
+	    bash scripts/run_block.sh $$deck $$corner || exit 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

@@ -191,6 +191,17 @@ def pattern_figures(waves, vdd, plan, cells):
             ("equalize_overlaps", overlaps), ("bit_errors", read_errors + hold_errors + retention_errors + overlaps)]
 
 
+def column_address(text):
+    """The column address that a row's parameter gives, printed as 0 or 0.0."""
+    try:
+        value = float(text)
+    except ValueError:
+        value = -1.0
+    if value not in (0.0, 1.0, 2.0, 3.0):
+        raise MeasureError(f"SIGNOFF_COLUMN is {text!r}, not a column address")
+    return int(value)
+
+
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in ("read", "pattern"):
         raise MeasureError("usage: macro_measure.py read|pattern [PLAN.json]")
@@ -207,13 +218,7 @@ def main(argv):
         if len(argv) == 3:
             plan = json.loads(Path(argv[2]).read_text())
         else:
-            text = os.environ.get("SIGNOFF_COLUMN", "")
-            try:
-                column = int(float(text))
-            except ValueError:
-                column = -1
-            if column not in range(4) or float(text) != column:
-                raise MeasureError(f"SIGNOFF_COLUMN is {text!r}, not a column address")
+            column = column_address(os.environ.get("SIGNOFF_COLUMN", ""))
             plan = json.loads((benches / f"pattern{column}.json").read_text())
         log = folder / "run.log"
         if not log.is_file():

@@ -22,7 +22,7 @@ CBB0 blb0 0 8f
 Xmux sa_p0 sa_p1 sa_p2 sa_p3 sa_n0 sa_n1 sa_n2 sa_n3
 + bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0
 + blb0 blb0 blb0 blb0 blb0 blb0 blb0 blb0 blb0 blb0 blb0 blb0 blb0 blb0 blb0 blb0
-+ low low low low low low low low low low sae pch_n vdd 0 colmux
++ low low low low low low low low sae pch_n vdd 0 colmux
 Xcore so0 so1 so2 so3 sa_p0 sa_p1 sa_p2 sa_p3 sa_n0 sa_n1 sa_n2 sa_n3 sae
 + low low low low low low low low low low low low low low low low low low low low low low low low vdd 0 sense_core
 XL0 load0 so0 vdd 0 sg13g2_inv_1
@@ -55,16 +55,19 @@ Hn senn 0 Vdn 1k
 
 .control
 set num_threads=1
-save v(sae) v(sa_p0) v(sa_n0) v(xcore.x0.dp) v(xcore.x0.dn) v(xcore.x0.outp) v(xcore.x0.outn)
+save v(vdd) v(sae) v(sa_p0) v(sa_n0) v(xcore.x0.dp) v(xcore.x0.dn) v(xcore.x0.outp) v(xcore.x0.outn)
 tran 10p 1.5n
 
 * integration runs from SAE at half supply until dp has fallen 0.4 V, where the latch NMOS turn on
-meas tran tsae when v(sae)='vdd/2' rise=1
-meas tran tmid when v(xcore.x0.dp)='vdd-0.2' fall=1
-meas tran tend when v(xcore.x0.dp)='vdd-0.4' fall=1
-meas tran vinmid find v(sa_p0) at=tmid
-meas tran vdpmid find v(xcore.x0.dp) at=tmid
-meas tran vopmid find v(xcore.x0.outp) at=tmid
+let half = v(vdd)[0] / 2
+let middle = v(vdd)[0] - 0.2
+let bottom = v(vdd)[0] - 0.4
+meas tran tsae when v(sae)=$&half rise=1
+meas tran tmid when v(xcore.x0.dp)=$&middle fall=1
+meas tran tend when v(xcore.x0.dp)=$&bottom fall=1
+meas tran vinmid find v(sa_p0) at=$&tmid
+meas tran vdpmid find v(xcore.x0.dp) at=$&tmid
+meas tran vopmid find v(xcore.x0.outp) at=$&tmid
 let tint = tend - tsae
 let fnb = 0.5 / tint
 print tint fnb vinmid vdpmid vopmid
@@ -77,10 +80,12 @@ alter vhdp dc = vdpmid
 alter vhdn dc = vdpmid
 alter vop dc = vopmid
 alter von dc = vopmid
-noise v(senp,senn) vinp lin 1 $&fnb $&fnb
+set band = $&fnb
+save all
+noise v(senp,senn) vinp lin 1 $band $band
 setplot noise1
-let density = inoise_spectrum[0]
-let noise_mv = 1000 * density * sqrt(fnb)
+let density = inoise_spectrum
+let noise_mv = 1000 * density * sqrt($band)
 print density
 print noise_mv
 .endc

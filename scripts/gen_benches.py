@@ -2,6 +2,7 @@
 """Macro benches from cycle schedules."""
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -217,13 +218,14 @@ def main():
                                                ".options reltol=1e-4"]))
     (OUT / "read.json").write_text(json.dumps(expectations(read), indent=1) + "\n")
 
-    # The column address is a row parameter, so one deck serves all four; its schedule is chosen by a .param.
+    # The column address is the row's parameter, which signoff supplies. A default .param in the deck would
+    # override it, since ngspice keeps the deck's own value here.
     for column in range(4):
         schedule = pattern_schedule(column)
         (OUT / f"pattern{column}.json").write_text(json.dumps(expectations(schedule), indent=1) + "\n")
     schedule = pattern_schedule(0)
     text = deck("Arksense pattern: checkerboard and inverse on every cell of one column address", schedule,
-                MACRO_NODES + WORDLINES, "pattern.dat", extra=["", "* column address", ".param column=0"],
+                MACRO_NODES + WORDLINES, "pattern.dat",
                 finals=[f"v(xdut.xarray.xc_{row}_{column}.q)" for row in range(ROWS) for column in range(16)])
     text = _column_sources(text)
     (OUT / "pattern.sp").write_text(text)
@@ -246,13 +248,19 @@ def main():
 
 
 def _column_sources(text):
-    """A0 and A1 follow the column parameter rather than the schedule of column 0."""
+    """A0, A1 and the data follow the column parameter rather than the schedule of column 0.
+
+    The checkerboard word of an odd column address is the complement of an even one's, so the data
+    levels are flipped by the column's parity."""
+    parity = "(column-2*floor(column/2))"
     out = []
     for line in text.split("\n"):
         if line.startswith("Va0 "):
-            line = "Va0 a0_s 0 {vdd*(column-2*floor(column/2))}"
+            line = f"Va0 a0_s 0 {{vdd*{parity}}}"
         elif line.startswith("Va1 "):
             line = "Va1 a1_s 0 {vdd*floor(column/2)}"
+        elif line.startswith("Vd"):
+            line = re.sub(r"\{([01])\*vdd\}", lambda match: f"{{vdd*abs({match[1]}-{parity})}}", line)
         out.append(line)
     return "\n".join(out)
 

@@ -53,17 +53,17 @@ XP1 nand A VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 XP2 nand B VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 
 * line driver
-XN3 PD nand VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=2
-XP3 PD nand VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=2
+XN3 PD nand VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
+XP3 PD nand VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=2
 
-* wire estimate, 25 um over the array height
+* wire estimate, 25 um at 0.2 fF/um
 C0 PD VSS 5f
 .ends
 
 .subckt timing_row WL PDL PDH WLOFF VDD VSS
 * nand2
-XN0 nand PDL net1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XN1 net1 PDH VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XN0 nand PDL net1 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
+XN1 net1 PDH VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
 XP0 nand PDL VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1
 XP1 nand PDH VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1
 
@@ -76,8 +76,8 @@ XP3 sel nand net2 VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
 * wordline driver
 XN4 sel_n sel VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XP4 sel_n sel VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
-XN5 WL sel_n VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
-XP5 WL sel_n VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=4
+XN5 WL sel_n VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2 $ 50 to 80 ps edges into 32 access gates and 11 fF
+XP5 WL sel_n VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=4 $ 50 to 80 ps edges into 32 access gates and 11 fF
 .ends
 
 .subckt timing SAE WLOFF DWL CKT WEL TRIML VDD VSS

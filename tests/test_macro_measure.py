@@ -195,3 +195,11 @@ def test_command_line_read_mode(tmp_path):
     assert float(values["trim_errors"]) == 0
     done = subprocess.run(command, env=env | {"SIGNOFF_VDD": ""}, capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_column_address_from_the_row_parameter():
+    assert mm.column_address("2.0") == 2
+    assert mm.column_address("3") == 3
+    for text in ("", "1.5", "4", "-1", "x"):
+        with pytest.raises(mm.MeasureError):
+            mm.column_address(text)

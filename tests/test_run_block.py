@@ -1,0 +1,44 @@
+"""The block deck runner on decks with known outcomes."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def run_block(deck, corner, **env):
+    command = ["bash", str(ROOT / "scripts" / "run_block.sh"), str(deck), corner]
+    return subprocess.run(command, cwd=ROOT, env=os.environ | env, capture_output=True, text=True)
+
+
+def test_known_time_constant_at_the_named_corner():
+    done = run_block(CASES / "block_rc.sp", "ss")
+    assert done.returncode == 0, done.stderr
+    value = float(re.search(r"(?m)^tau_ns = (\S+)$", done.stdout)[1])
+    assert value == pytest.approx(1.0, rel=0.02)
+    copy = (ROOT / "build" / "blocks" / "block_rc_ss.sp").read_text()
+    assert ".lib cornerMOSlv.lib mos_ss" in copy and ".param vdd=1.08" in copy and ".temp -20" in copy
+    log = (ROOT / "build" / "blocks" / "block_rc_ss.log").read_text()
+    assert "TEMP = -20" in log
+
+
+def test_failed_measure_fails():
+    assert run_block(CASES / "block_rc_failed.sp", "tt").returncode != 0
+
+
+def test_deck_without_figures_fails():
+    assert run_block(CASES / "block_rc_silent.sp", "ff").returncode != 0
+
+
+def test_unknown_corner_and_missing_deck_fail():
+    assert run_block(CASES / "block_rc.sp", "nokit").returncode != 0
+    assert run_block(CASES / "absent.sp", "tt").returncode != 0
+
+
+def test_missing_kit_fails(tmp_path):
+    assert run_block(CASES / "block_rc.sp", "tt", PDK_ROOT=str(tmp_path / "nokit")).returncode != 0
