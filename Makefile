@@ -12,7 +12,7 @@ BLOCK_CORNERS ?= tt ss ff
 
 export PDK = ihp-sg13g2
 
-.PHONY: all setup generated rtl unit signoff test read bench blocks check-generated clean
+.PHONY: all setup generated rtl unit signoff test read bench blocks drift check-generated clean
 
 all: generated rtl
 
@@ -63,6 +63,10 @@ read: setup all
 
 bench: all
 	$(SIGNOFF) sim signoff/arksense.toml $(BENCH) --corner $(CORNER) --out build/signoff/$(BENCH)-$(CORNER)
+
+# offset of the codes found at tt, applied at ss and ff, after a whole signoff run
+drift:
+	$(PYTHON) scripts/trim_drift.py build/signoff/arksense
 
 # block decks at named corners, results kept in build/blocks
 blocks:

@@ -45,6 +45,17 @@ def clock_pwl(cycles, period_ns=PERIOD_NS, edge_ns=EDGE_NS):
     return " ".join(points)
 
 
+def precharge_pwl(cycles, period_ns=PERIOD_NS, edge_ns=EDGE_NS, lead_ns=0.5, lag_ns=0.3):
+    """Slice-input precharge released lead_ns before each strobe and back lag_ns after it, as the macro's
+    timing clock and dummy wordline give it; the bitlines stay held, as the array precharge holds them."""
+    points = ["0 0"]
+    for cycle in range(1, cycles + 1):
+        release = cycle * period_ns - lead_ns
+        back = cycle * period_ns + period_ns / 2 + lag_ns
+        points += [f"{release:g}n 0", f"{release + edge_ns:g}n {{vdd}}", f"{back:g}n {{vdd}}", f"{back + edge_ns:g}n 0"]
+    return " ".join(points)
+
+
 def pulse_pwl(start_ns, stop_ns, edge_ns=EDGE_NS):
     return f"0 0 {start_ns:g}n 0 {start_ns + edge_ns:g}n {{vdd}} {stop_ns:g}n {{vdd}} {stop_ns + edge_ns:g}n 0"
 
@@ -68,7 +79,7 @@ def search_deck(strobe_deck, cycles=CYCLES, vvp=VVP):
         if found != count:
             raise BenchError(f"the strobe deck has {found} {name} lines where the search expects {count}")
     text = REPLACED["trim"][0].sub("", strobe_deck)
-    text = REPLACED["precharge"][0].sub("Vpch_n pch_n_in 0 0", text)
+    text = REPLACED["precharge"][0].sub(f"Vpch_n pch_n_in 0 PWL({precharge_pwl(cycles)})", text)
     text = REPLACED["strobe"][0].sub(f"Vsae sae_in 0 PWL({clock_pwl(cycles)})", text)
     text = REPLACED["end"][0].sub("", text)
 
@@ -77,7 +88,7 @@ def search_deck(strobe_deck, cycles=CYCLES, vvp=VVP):
     level_nodes = " ".join(f"trim{bit}_in" for bit in reversed(range(CODE_BITS)))
     lines = [
         "",
-        "* trim mode: precharge held on, SAE from the clock, TRIM from the controller",
+        "* trim mode: slice precharge released before each strobe, SAE from the clock, TRIM from the controller",
         "",
         "* controller clock, reset and start",
         "XCLK clk sae_in vstim 0 sg13g2_buf_1",

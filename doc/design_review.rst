@@ -109,10 +109,39 @@ specification, after the first cut of the macro existed.
      - Aliased rows or swapped data bits pass the checkerboard, since the physical checkerboard writes only
        0000 and 1111 and aliased rows share parity.
      - Serious
-     - Listed in the pending rows: a row-number pattern on one column address is not built yet.
-     - none yet
+     - An address bench writes each row's number to column address 0 and reads all 16 rows back.
+     - ``address_pattern`` (a row of the project's own configuration), tt
    * - D4
      - No run gives the drift of a code found at typical and used at the other corners.
      - Serious
-     - Listed in the pending rows: the drift target is not built yet.
-     - none yet
+     - ``make drift`` applies each sample's code found at tt, read from a whole sign-off run, at ss and ff
+       with the same mismatch draw, and prints the offsets.
+     - ``make drift`` (recorded, outside CI)
+   * - D5
+     - The replica column does not carry the slice's load, so its term no longer cancels the sensed
+       capacitance. That capacitance moves with the trim code (about 50 to 118 fF on one side between
+       codes -31 and +31), so at a large code one data value could split well below and the other well
+       above the 105 mV aimed at.
+     - Serious
+     - Not fixed yet: the replica load is a fixed estimate and k = 3 was fitted by simulation at code 0.
+       The read bench now reads at codes +20 and -20 on every slice, so the split row judges the case.
+     - ``bitline_split`` (reads at codes 0, +20 and -20), tt, ss and ff
+   * - D6
+     - The gate-switched trim puts about 1,160 devices in sense_core, against 400 in the CPU table, so
+       the macro and every sense bench cost more than planned.
+     - Minor
+     - The CPU time of each bench is measured and stated in the README; the time of the whole CI run is
+       printed by the CI script.
+     - CI wall time
+   * - D7
+     - In a write the dummy wordline falls with the real one, so only the PCH_N driver separates the
+       wordline's fall from equalize, and CKT, lighter than CKR, makes the dummy wordline earlier still.
+     - Minor
+     - DWL passes two inverters before PCH_N and the latch enable, and CKT carries dummy gates equal to
+       CKR's load.
+     - ``pattern`` (equalize overlap counted in bit_errors), ``no_wordline_in_equalize``
+   * - D8
+     - A word read back after the trim strobes at full-scale code would read with 31 steps of offset.
+     - Minor
+     - The code returns to 0 on the falling edge of the last strobe, before the read-back.
+     - ``read``

@@ -43,10 +43,10 @@ class Schedule:
         self.cycles = []
         self.q = None
 
-    def read(self, row, word, measured=True):
+    def read(self, row, word, measured=True, code=0):
         value = read_word(self.memory, row, word)
         self.q = value
-        self.cycles.append(dict(kind="read", row=row, word=word, data=0, code=0, expect=value, measured=measured))
+        self.cycles.append(dict(kind="read", row=row, word=word, data=0, code=code, expect=value, measured=measured))
 
     def write(self, row, word, value):
         for bit in range(BITS):
@@ -172,6 +172,10 @@ def read_schedule():
         schedule.strobe(code)
     schedule.read(9, 0)
     schedule.read(9, 3)
+    # A trim code loads one side of each slice more than the other, so reads at large codes of both signs
+    for code in (20, -20):
+        schedule.read(6, 1, code=code)
+        schedule.read(9, 3, code=code)
     return schedule
 
 

@@ -33,13 +33,19 @@ XP0 Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
 XP1 Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends
 
-.subckt control Q0 Q1 Q2 Q3 CKR CKT PCH_N AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 WEL TRIML
+.subckt control Q0 Q1 Q2 Q3 CKR CKT PCH_N SPCH_N AL0 AL1 AL2 AL3 AL4 AL5 DL0 DL1 DL2 DL3 WEL TRIML
 + CLK CE WE TRIM_EN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 SO0 SO1 SO2 SO3 DWL VDD VSS
+
+* dummy wordline, delayed
+* DWL falls with the real wordline in a write, so two inverters give the wordline time to
+* fall below 0.1 VDD before precharge and the latches open.
+XDW0 dwlb DWL VDD VSS control_inv
+XDW1 dwld dwlb VDD VSS control_inv
 
 * latch enable
 * The latches reopen only once CLK and the dummy wordline are both low, so inputs
 * applied early in a write's high phase cannot reach the row that is still open.
-XLE0 len CLK DWL VDD VSS control_nor2 wn=0.5u wp=1.5u
+XLE0 len CLK dwld VDD VSS control_nor2 wn=0.5u wp=1.5u
 XLE1 LEB len VDD VSS control_inv wn=0.8u wp=1.2u
 XLE2 LE LEB VDD VSS control_inv wn=1.0u wp=1.5u
 Cle LE VSS 6f $ wire estimate, 30 um
@@ -72,14 +78,23 @@ XCK3 CKR ckb TRIML VDD VSS control_nor2 wn=0.8u wp=2.4u
 XCK4 CKT ckb VSS VDD VSS control_nor2 wn=0.8u wp=2.4u
 Cckr CKR VSS 8f $ wire estimate, 40 um
 Cckt CKT VSS 4f $ wire estimate, 20 um
+XCK5 VSS CKT VSS VSS sg13_lv_nmos w=6.0u l=0.13u ng=1 $ dummy gates, so CKT carries the load of CKR
+XCK6 VDD CKT VDD VDD sg13_lv_pmos w=3.0u l=0.13u ng=1 $ dummy gates, so CKT carries the load of CKR
+Cckt2 CKT VSS 4f $ wire estimate matching CKR's
 
 * precharge driver
 * Precharge returns once CKT and the dummy wordline are both low, and stays on in trim mode.
-XPC0 pch CKT DWL VDD VSS control_nor2
+XPC0 pch CKT dwld VDD VSS control_nor2
 XPC1 pchn0 pch TRIML VDD VSS control_nor2
 XPC2 pchb pchn0 VDD VSS control_inv wn=0.6u wp=0.9u
 XPC3 PCH_N pchb VDD VSS control_inv wn=2.0u wp=3.0u
-Cpch PCH_N VSS 12f $ wire estimate, 60 um across the array and mux
+Cpch PCH_N VSS 12f $ wire estimate, 60 um across the array
+
+* slice input precharge
+* Released at every access, trim strobes too, so that a strobe floats the slice inputs
+* as a read does before SAE and no precharge turns off under the decision.
+XPC4 SPCH_N pch VDD VSS control_inv wn=1.0u wp=1.5u
+Cspch SPCH_N VSS 4f $ wire estimate, 20 um along the mux
 
 * output drivers
 XQ0A qb0 SO0 VDD VSS control_inv

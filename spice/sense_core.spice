@@ -30,6 +30,9 @@ XP2 outn SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XP3 outp SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XP4 dp SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XP5 dn SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+* The tail is reset too, or it charges through the pair to a level that depends on how long
+* ago the last strobe was, and a trim found at 100 MHz would not hold after idle.
+XP74 tail SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * output buffers, equal latch loads in either SR state
 XP6 set outn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1

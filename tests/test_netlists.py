@@ -63,3 +63,17 @@ def test_block_ports_match_the_top_instances():
             ports = next(l.split()[2:] for l in joined((SPICE / f"{cell}.spice").read_text())
                          if l.lower().startswith(".subckt") and l.split()[1] == cell)
             assert len(ports) == len(words) - 2, f"{cell}: {len(ports)} ports, {len(words) - 2} nets"
+
+
+def test_instance_names_are_unique_in_every_subcircuit():
+    for path in SPICE.glob("*.spice"):
+        seen, name = set(), None
+        for line in joined(path.read_text()):
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                seen, name = set(), words[1]
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name and words[0][0].lower() in "xcrmv":
+                assert words[0].lower() not in seen, f"{path.name}: {words[0]} twice in {name}"
+                seen.add(words[0].lower())

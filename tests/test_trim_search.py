@@ -125,7 +125,7 @@ def test_search_deck_keeps_devices_in_order():
     placed = [line.split()[0] for line in deck.split("\n") if line[:1] in ("X", "x")]
     assert placed[:len(devices)] == devices
     assert not re.search(r"(?m)^Vtrim", deck)
-    assert re.search(r"(?m)^Vpch_n pch_n_in 0 0$", deck)
+    assert re.search(r"(?m)^Vpch_n pch_n_in 0 PWL\(", deck)
     assert re.search(r"(?m)^Vsae sae_in 0 PWL\(", deck)
     assert len(re.findall(r"(?m)^\.end\s*$", deck)) == 1
     assert deck.rstrip().endswith(".end")
@@ -135,6 +135,16 @@ def test_search_deck_keeps_devices_in_order():
 def test_search_deck_unexpected_base_fails(cut):
     with pytest.raises(trim_search.BenchError):
         trim_search.search_deck(re.sub(cut, "", base_deck(), count=1))
+
+
+def test_precharge_released_before_each_strobe():
+    points = trim_search.precharge_pwl(2, 10.0, 0.1, 0.5, 0.3).split()
+    times = [float(word.rstrip("n")) for word in points[0::2]]
+    assert times == sorted(times)
+    assert points[:10] == ["0", "0", "9.5n", "0", "9.6n", "{vdd}", "15.3n", "{vdd}", "15.4n", "0"]
+    strobes = trim_search.clock_pwl(2, 10.0, 0.1).split()
+    release, strobe = float(points[4].rstrip("n")), float(strobes[4].rstrip("n"))
+    assert release < strobe
 
 
 def test_clock_edges():

@@ -1,0 +1,27 @@
+# Changes to the plan
+
+The first cut of the macro departs from the architecture plan in the points below. Each was taken because a simulation or a review case showed the plan's choice to fail or to be fragile.
+
+## Control and clocks
+
+The input latches are transparent while CLK is low and the dummy wordline DWL is low (LE = NOR(CLK, DWL)), so inputs applied early in a write's high phase cannot reach the row that is still open. The gated clock is CKI = CLK AND (CE OR TRIM_EN), both latched. Two clocks are made from it through equal NOR2 gates: CKR = CKI AND NOT TRIM_EN drives the predecoders and the write gating, and CKT = CKI drives the timing block, so the replica path runs in trim mode while the wordlines and writes do not. PCH_N = (CKT OR DWL) AND NOT TRIM_EN, so the array precharge is released at the access and returns once CKT and DWL are both low, and stays on in trim mode. DWL passes two inverters before it reaches PCH_N and the latch enable, because in a write it falls with the real wordline. CKT carries dummy gates so that its load, and so its edge, equals that of CKR.
+
+## Replica timing
+
+The row-path copy uses copies of the decoder's predecode and row cells. DWL is the output of a copy of the row cell, with WLOFF on its NOR gate and a wordline's load, so it falls with the real wordline in a read and when CKT falls in a write. The replica wordline RWL is taken two gate stages after the predecode copy, where the real wordline is four stages after it, so RWL leads the real wordline by about 150 ps at tt.
+
+The replica column has its own precharge, on while CKT, RWL and DWL are all low, so it is independent of the array precharge that trim mode holds on. The sensed node carries about 85 fF at code 0 (the plan assumed 40 fF), because of the slice's wide input pair and its trim fingers, so the replica column has k = 3 pull-down cells.
+
+SAE = detector AND CKT AND (NOT WEL OR TRIM_EN). WLOFF is a NOR latch set by SAE and cleared, with the clear dominant, when CKT and the predecode copy are both low.
+
+## Column mux and sense amplifiers
+
+The precharge and equalize of each slice's inputs is driven by its own control output SPCH_N = CKT OR DWL, which is released at every access, trim strobes included. A trim strobe then floats the slice inputs before SAE as a read does, with both held at the precharge level through the mux by the array precharge, and no precharge device turns off under the decision. Each trim half unit is a 0.15/0.45 um finger whose gate is switched by a transmission gate to its input or pulled to ground. The tail node of each slice is reset to VDD while SAE is low, so the offset does not depend on the time since the last strobe.
+
+## Cell
+
+Pull-down 0.30/0.13 um, pull-up 0.15/0.30 um, access 0.15/0.70 um. The long access device holds the read current at 24 uA at tt, 16 uA at ss -20 C and 29 uA at ff 100 C. The pull-up length of 0.30 um is needed for a write at ff 100 C.
+
+## Benches
+
+Every input of the read and pattern benches changes 0.3 ns after the rising edge. The read bench ends with four trim strobes of the macro at codes +31 and -31 with CE low and WE high, the first after a write on whose falling edge TRIM_EN rises, and reads that word back afterwards at code 0. Four reads at trim codes +20 and -20 check the split and access with one side of every slice loaded more than the other. An address bench writes each row's number to column address 0 and reads it back.
