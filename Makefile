@@ -12,7 +12,7 @@ BLOCK_CORNERS ?= tt ss ff
 
 export PDK = ihp-sg13g2
 
-.PHONY: all setup generated rtl unit signoff test read bench blocks drift check-generated clean
+.PHONY: all setup generated rtl unit signoff test read bench blocks drift plots check-generated clean
 
 all: generated rtl
 
@@ -67,6 +67,10 @@ bench: all
 # offset of the codes found at tt, applied at ss and ff, after a whole signoff run
 drift:
 	$(PYTHON) scripts/trim_drift.py build/signoff/arksense
+
+# datasheet plots, after a whole signoff run
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/arksense --out doc
 
 # block decks at named corners, results kept in build/blocks
 blocks:

@@ -137,8 +137,9 @@ specification, after the first cut of the macro existed.
      - In a write the dummy wordline falls with the real one, so only the PCH_N driver separates the
        wordline's fall from equalize, and CKT, lighter than CKR, makes the dummy wordline earlier still.
      - Minor
-     - DWL passes two inverters before PCH_N and the latch enable, and CKT carries dummy gates equal to
-       CKR's load.
+     - DWL passes two inverters before PCH_N and the latch enable. Dummy gates that gave CKT the load
+       of CKR were tried and removed, because they slowed the release of PCH_N at the start of an access
+       until wordlines rose under equalize in 15 of 19 read cycles.
      - ``pattern`` (equalize overlap counted in bit_errors), ``no_wordline_in_equalize``
    * - D8
      - A word read back after the trim strobes at full-scale code would read with 31 steps of offset.

@@ -78,22 +78,17 @@ XCK3 CKR ckb TRIML VDD VSS control_nor2 wn=0.8u wp=2.4u
 XCK4 CKT ckb VSS VDD VSS control_nor2 wn=0.8u wp=2.4u
 Cckr CKR VSS 8f $ wire estimate, 40 um
 Cckt CKT VSS 4f $ wire estimate, 20 um
-XCK5 VSS CKT VSS VSS sg13_lv_nmos w=6.0u l=0.13u ng=1 $ dummy gates, so CKT carries the load of CKR
-XCK6 VDD CKT VDD VDD sg13_lv_pmos w=3.0u l=0.13u ng=1 $ dummy gates, so CKT carries the load of CKR
-Cckt2 CKT VSS 4f $ wire estimate matching CKR's
 
-* precharge driver
-* Precharge returns once CKT and the dummy wordline are both low, and stays on in trim mode.
-XPC0 pch CKT dwld VDD VSS control_nor2
-XPC1 pchn0 pch TRIML VDD VSS control_nor2
-XPC2 pchb pchn0 VDD VSS control_inv wn=0.6u wp=0.9u
-XPC3 PCH_N pchb VDD VSS control_inv wn=2.0u wp=3.0u
+* precharge drivers
+* SPCH_N = CKI or the delayed dummy wordline, so the slice inputs float at every access, trim
+* strobes too. PCH_N adds the trim gating. Both are taken from ckb in three stages, where the
+* wordline is six, so equalize is off well before any wordline rises.
+XDW2 dwldb dwld VDD VSS control_inv
+XPC0 SPCH_N ckb dwldb VDD VSS control_nand2 wn=1.2u wp=1.2u
+XPC1 trimb TRIML VDD VSS control_inv
+XPC2 pchb SPCH_N trimb VDD VSS control_nand2 wn=2.0u wp=1.6u
+XPC3 PCH_N pchb VDD VSS control_inv wn=2.0u wp=4.0u
 Cpch PCH_N VSS 12f $ wire estimate, 60 um across the array
-
-* slice input precharge
-* Released at every access, trim strobes too, so that a strobe floats the slice inputs
-* as a read does before SAE and no precharge turns off under the decision.
-XPC4 SPCH_N pch VDD VSS control_inv wn=1.0u wp=1.5u
 Cspch SPCH_N VSS 4f $ wire estimate, 20 um along the mux
 
 * output drivers

@@ -22,6 +22,32 @@ Each entry is a failure met while the macro was designed, with its cause and the
 
 **Split near the lower limit.** With k = 5 replica pull-down cells the split at sense-enable was 74 mV at tt, 67 mV at ss and 85 mV at ff. The sensed node carries about 100 fF, because the slice's input pair is wide, where the plan assumed 40 fF, so the bitline slews more slowly than the replica. k was lowered to 3, which gives 102, 88 and 121 mV.
 
+## Sense amplifiers
+
+**Uneven latch loads.** The SR latch's gates sat directly on outp and outn, and their load depended on the stored state, which gave a 13.6 mV systematic offset. Equal inverters now stand between outp/outn and the SR latch.
+
+**Slow SO.** The SR latch's NOR gate driving SO directly took about 200 ps. A separate output inverter drives SO.
+
+**The sign bit moved the offset at zero magnitude.** The trim switches were driven by NAND gates whose strength depends on their inputs, which gave up to 6 mV between codes +0 and -0. Every switch gate is now driven by an inverter.
+
+**Tail-side trim switches.** Switches between the trim fingers and the tail left floating source nodes and kicked the fingers through their gates, so weight 16 was worth about 12 units and the curve expanded to 2.7 times its centre step. Wider switch drivers mended the weights but not the curve. The fingers are now switched at their gates.
+
+**Drain-side PMOS trim switches.** Code 1 had no effect and the weights were far from binary. Dropped.
+
+**Stacked fingers.** Stacks of two 0.26 um fingers moved the trim the wrong way, because their capacitive kick outweighed the added current. Dropped.
+
+**Finger length.** L = 0.26 um gave 4.3 mV per code, 0.5 um a compressive curve, and 0.4 um an expanding one (122 mV of range at ff). L = 0.45 um is used.
+
+**Multi-finger switches.** Transmission gates drawn with ng equal to the weight have junctions per finger that depend on ng, so the large weights lost strength (the step from 24 to 23 was 0.46 mV). Every weight uses single-finger transmission gates.
+
+**Fixed fringe per device.** A multi-finger device has a fixed fringe, so weight 1 was 10 % (tt) to 18 % (ss) weak. Widening it made it weaker, and shortening it made it too strong at ff. Every finger is now a device of its own; ss keeps a 7 % trend along the code.
+
+**Stiff inputs in a trim strobe.** With the slice-input precharge held on through SAE, the inputs stayed stiff and the step was 9 mV per code, against 1.8 mV when the inputs float as in a read. The precharge was first released by SAE.
+
+**Slow decision at ss.** With a 1 um latch and a 2 um tail the decision took about 0.8 ns at 10 mV. The latch is 2/1.5 um and the tail 3 um.
+
+**Codes found by the controller overshot.** In co-simulation the codes came out 1.5 to 2 times too large against the offsets that the single-strobe search measures, and residuals reached 18.5 mV. Two causes were found. The tail node floated during reset and started each strobe at a level set by the time since the last one (1.15 V from an operating point, 0.97 V at 100 MHz), so the tail is now reset to VDD. The slice-input precharge, released by SAE, turned off under the decision with mismatched charge injection, which a read never sees, so it is now released at the start of every access by its own control output. Residuals fell to at most 4.6 mV at tt; the rest is open.
+
 ## Simulation
 
 **A macro cycle cost 38 s.** The first read bench took 9.5 minutes for 15 cycles with the SPARSE solver and reltol = 1e-4, so a pattern run would have taken 40 minutes. KLU (3 times faster) and the default reltol (2 times) bring a pattern run of 64 cycles to about 13 minutes. The read bench keeps reltol = 1e-4 in its own deck, because the looser tolerance moved access and split by about 2 %.
@@ -49,3 +75,7 @@ Each entry is a failure met while the macro was designed, with its cause and the
 ## Benches
 
 **The pattern bench wrote the wrong data at odd column addresses.** The deck took its data levels from the schedule of column address 0, and only A0 and A1 followed the row's column parameter. The checkerboard word of an odd column address is the complement of an even one's, so every write left its cells unchanged or inverted, and runs at column addresses 1 and 3 counted 192 bit errors. The data levels now follow the column's parity, and a unit test holds every written word of the deck to its expectation file for all four column addresses.
+
+**Wordlines rose under equalize after CKT was loaded.** Dummy gates were added to CKT so that its edges would match CKR's, and the read bench then counted 15 of 19 cycles in which a wordline passed 0.1 VDD while PCH_N was still below VDD/2, at tt and at ff. The slower CKT delayed the release of the array precharge by about as much as it sped up the dummy wordline's fall. The dummy gates were removed; the dummy wordline's two-inverter delay alone guards the end of a write.
+
+**Equalize released just in time.** With PCH_N made from CKT through four stages, the array precharge turned off only 6 to 15 ps before the first wordline crossed 0.1 VDD at tt and ff, and at ss it overlapped in 15 of 19 read cycles once CKT was loaded. PCH_N and SPCH_N are now made from the gated clock's first gate in three stages, where the wordline is six.

@@ -4,7 +4,7 @@ The first cut of the macro departs from the architecture plan in the points belo
 
 ## Control and clocks
 
-The input latches are transparent while CLK is low and the dummy wordline DWL is low (LE = NOR(CLK, DWL)), so inputs applied early in a write's high phase cannot reach the row that is still open. The gated clock is CKI = CLK AND (CE OR TRIM_EN), both latched. Two clocks are made from it through equal NOR2 gates: CKR = CKI AND NOT TRIM_EN drives the predecoders and the write gating, and CKT = CKI drives the timing block, so the replica path runs in trim mode while the wordlines and writes do not. PCH_N = (CKT OR DWL) AND NOT TRIM_EN, so the array precharge is released at the access and returns once CKT and DWL are both low, and stays on in trim mode. DWL passes two inverters before it reaches PCH_N and the latch enable, because in a write it falls with the real wordline. CKT carries dummy gates so that its load, and so its edge, equals that of CKR.
+The input latches are transparent while CLK is low and the dummy wordline DWL is low (LE = NOR(CLK, DWL)), so inputs applied early in a write's high phase cannot reach the row that is still open. The gated clock is CKI = CLK AND (CE OR TRIM_EN), both latched. Two clocks are made from it through equal NOR2 gates: CKR = CKI AND NOT TRIM_EN drives the predecoders and the write gating, and CKT = CKI drives the timing block, so the replica path runs in trim mode while the wordlines and writes do not. PCH_N = (CKI OR DWL) AND NOT TRIM_EN, so the array precharge is released at the access and returns once CKI and DWL are both low, and stays on in trim mode. DWL passes two inverters before it reaches PCH_N and the latch enable, because in a write it falls with the real wordline. PCH_N is taken from the gated clock's first gate in three stages, where the wordline is six, because a path through CKT released equalize only 6 to 15 ps before the wordline crossed 0.1 VDD.
 
 ## Replica timing
 
@@ -16,7 +16,7 @@ SAE = detector AND CKT AND (NOT WEL OR TRIM_EN). WLOFF is a NOR latch set by SAE
 
 ## Column mux and sense amplifiers
 
-The precharge and equalize of each slice's inputs is driven by its own control output SPCH_N = CKT OR DWL, which is released at every access, trim strobes included. A trim strobe then floats the slice inputs before SAE as a read does, with both held at the precharge level through the mux by the array precharge, and no precharge device turns off under the decision. Each trim half unit is a 0.15/0.45 um finger whose gate is switched by a transmission gate to its input or pulled to ground. The tail node of each slice is reset to VDD while SAE is low, so the offset does not depend on the time since the last strobe.
+The precharge and equalize of each slice's inputs is driven by its own control output SPCH_N = CKI OR DWL, which is released at every access, trim strobes included. A trim strobe then floats the slice inputs before SAE as a read does, with both held at the precharge level through the mux by the array precharge, and no precharge device turns off under the decision. Each trim half unit is a 0.15/0.45 um finger whose gate is switched by a transmission gate to its input or pulled to ground. The tail node of each slice is reset to VDD while SAE is low, so the offset does not depend on the time since the last strobe.
 
 ## Cell
 
