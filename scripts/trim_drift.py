@@ -54,13 +54,17 @@ def main(argv=None):
     folder, out = Path(args.runs), Path(args.out)
     typical = samples(folder, "tt")
     rows = ["sample,corner,slice,code_at_tt,offset_mv"]
-    worst = 0.0
+    worst, missing = 0.0, []
     for corner in args.corners.split(","):
         others = samples(folder, corner)
         for sample, run in sorted(typical.items()):
             if sample not in others:
                 raise DriftError(f"sample {sample} has no trim_search run at {corner}")
-            codes = found_codes((run / "command.log").read_text())
+            try:
+                codes = found_codes((run / "command.log").read_text())
+            except DriftError as error:
+                missing.append(f"sample {sample} at {corner}: {error}")
+                continue
             place = out / f"{corner}_sample_{sample}"
             place.mkdir(parents=True, exist_ok=True)
             print(f"trim_drift: sample {sample} at {corner} with the codes {codes} found at tt", flush=True)
@@ -73,7 +77,9 @@ def main(argv=None):
     (out / "drift.csv").write_text("\n".join(rows) + "\n")
     print("\n".join(rows))
     print(f"drift_offset_max_mv = {worst:.3f}")
-    return 0
+    for line in missing:
+        print(f"trim_drift: not measured, {line}", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

@@ -42,4 +42,36 @@ The trim procedure is:
 6. `done` rises 44 falling edges after `start`, `trim_en` falls, and `code` holds the four found codes.
 7. Program the fuses from `code`. After the next reset `code` carries the fuse value.
 
-RESULTS
+## Results
+
+All figures below come from the CI run recorded in `doc/signoff_run.md` (schematic netlists, estimated wire loads), at the corners of the lock: tt (1.20 V, 27 C), ss (1.08 V, -20 C, passives wcs) and ff (1.32 V, 100 C, passives bcs).
+
+| Figure | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| Access time, CLK to Q at VDD/2 (ns) | 1.43 to 1.53 | 2.21 to 2.37 | 1.14 to 1.20 | at most 3.5 (stretch 2.5 at ss) |
+| Bitline split at SAE, trim code 0 (mV) | 101 | 87 | 121 | 60 to 180 |
+| Bitline split at SAE, codes +20 and -20 (mV) | 89 to 126 | 77 to 108 | 104 to 152 | 60 to 180 |
+| Bit errors, checkerboard and inverse, every cell | 0 | 0 | 0 | 0 |
+| Power in continuous reads at 100 MHz (mW) | 0.222 | | | at most 0.3 at tt |
+| Trim range on each side (mV) | 60.6 | 41.0 | 78.6 | at least 40 |
+| Trim step (mV) | 1.71 to 2.13 | 1.06 to 1.49 | 2.22 to 2.75 | 1.3 to 2.5, missed at ss and ff |
+| Offset after trim, codes found at that corner (mV) | at most 4.60 | at most 7.43 | at most 6.81 | at most 3, missed |
+| Noise of the integration phase, estimate from .noise (mV rms) | 0.246 | | | at most 1 at tt |
+| Untrimmed offset sigma, 30 samples (mV) | 19.5 | | | stretch, at most 6, missed |
+
+The split at a nonzero trim code differs between the two data values, because the trim fingers switched to one input load that side of the slice more than the other. The trim curve is shown in `trim_curve.png` and a read of row 15 at tt in `read_tt.png`.
+
+## Drift of a code found at typical
+
+A fused part is trimmed once, at whatever condition the test runs at, and then used over the whole range. `make drift` takes each sample's codes found by `trim_ctrl` at tt in the CI run and applies them at ss and ff with the same mismatch draw. The offsets, in mV, from the run of `make drift` on the build folder of that CI run, are:
+
+| Corner | Sample | Codes found at tt | Offset |
+|---|---|---|---|
+| ss | 1 | -1, -4, -4, -1 | 1.56, 0.92, 0.56, 2.91 |
+| ss | 2 | 0, 12, 9, -8 | 0.51, -1.08, -0.02, 6.13 |
+| ss | 4 | 6, -11, -1, -2 | -3.54, 9.35, 2.26, -0.72 |
+| ff | 1 | -1, -4, -4, -1 | 2.15, -0.72, -0.02, 1.56 |
+| ff | 2 | 0, 12, 9, -8 | 1.68, 8.24, 5.54, -9.10 |
+| ff | 4 | 6, -11, -1, -2 | 7.54, -9.75, 3.85, -1.37 |
+
+The largest drift is 9.75 mV. It grows with the code, since the step itself moves from 1.06 to 2.75 mV over the corners. Samples 3 and 5 have no tt code, because their co-simulation stopped, so they were not measured.

@@ -79,3 +79,5 @@ Each entry is a failure met while the macro was designed, with its cause and the
 **Wordlines rose under equalize after CKT was loaded.** Dummy gates were added to CKT so that its edges would match CKR's, and the read bench then counted 15 of 19 cycles in which a wordline passed 0.1 VDD while PCH_N was still below VDD/2, at tt and at ff. The slower CKT delayed the release of the array precharge by about as much as it sped up the dummy wordline's fall. The dummy gates were removed; the dummy wordline's two-inverter delay alone guards the end of a write.
 
 **Equalize released just in time.** With PCH_N made from CKT through four stages, the array precharge turned off only 6 to 15 ps before the first wordline crossed 0.1 VDD at tt and ff, and at ss it overlapped in 15 of 19 read cycles once CKT was loaded. PCH_N and SPCH_N are now made from the gated clock's first gate in three stages, where the wordline is six.
+
+**The trim co-simulation stops at two samples.** At tt samples 3 and 5, the search deck stopped with a time step too small at 320 ns, so those runs give no trimmed offset. The cause is not found yet, and the row stands in the pending list.
