@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who had only the specification and the plan. Each
 finding below has a failing case, a severity, the fix taken (or the reason for none) and the bench or
-run that covers it. Findings D1 to D4 came from a second reading of the plan against the
+run that covers it. The figures in the failing cases were worked by hand from the plan's own numbers,
+except where a case names a bench, whose figure is from a schematic simulation. Findings D1 to D4 came from a second reading of the plan against the
 specification, after the first cut of the macro existed.
 
 .. list-table::

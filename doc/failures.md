@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the macro was designed, with its cause and the fix taken.
+Each entry is a failure met while the macro was designed, with its cause and the fix taken. Every figure here comes from a simulation of the schematic netlists as they stood at the time: block decks run by `scripts/run_block.sh`, short decks of one block, or `signoff sim signoff/arksense.toml BENCH --corner CORNER` runs of the bench that each entry names. None comes from an extracted layout or from the model.
 
 ## Cell and array
 

@@ -1,6 +1,6 @@
 # Changes to the plan
 
-The first cut of the macro departs from the architecture plan in the points below. Each was taken because a simulation or a review case showed the plan's choice to fail or to be fragile.
+The first cut of the macro departs from the architecture plan in the points below. Each was taken because a simulation or a review case showed the plan's choice to fail or to be fragile. The figures here come from schematic simulations: the cell currents from short decks of one cell and the block decks of `benches/blocks`, the timing figures from `signoff sim signoff/arksense.toml read` at the named corner.
 
 ## Control and clocks
 
