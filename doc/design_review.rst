@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by readers who had only the specification and the plan. Each
 finding below has a failing case, a severity, the fix taken (or the reason for none) and the bench or
-run that covers it. The figures in the failing cases were worked by hand from the plan's own numbers,
-except where a case names a bench, whose figure is from a schematic simulation. Findings D1 to D4 came from a second reading of the plan against the
-specification, after the first cut of the macro existed.
+run that covers it. R1 to R12 are the findings of that review. D1 to D4 came from a second reading of
+the plan against the specification, after the first cut of the macro existed, and D5 to D8 from a
+review of the changes made to the plan in the first cut. The figures in the failing cases were worked
+by hand from the plan's own numbers, except where a case names a bench, whose figure is from a
+schematic simulation.
 
 .. list-table::
    :header-rows: 1
