@@ -17,7 +17,8 @@ XP4 wenb CKR VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XN3 wenb WEL nwen VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 XN4 nwen CKR VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 
-* slice input precharge, released by SAE so that a trim strobe sees the kickback of a read
+* slice input precharge, on while PCH_N (SPCH_N at the top) and SAE are both low, so it never
+* returns while a slice is still evaluating
 XP5 pchb PCH_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XN5 pchb PCH_N VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 XP6 pren pchb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1

@@ -99,7 +99,7 @@ XRW1 RWL rwln VDD VSS timing_inv wn=0.6u wp=1.2u
 Crwl RWL VSS 3f $ wire estimate
 
 * replica column, k = 3 pull-down cells
-* k = 3 rather than the 5 to 6 first estimated, because the sensed node carries about 100 fF
+* k = 3 rather than the 5 to 6 first estimated, because the sensed node carries about 85 fF at code 0
 * with the slice's wide input pair, and its slew is slower.
 XRC0 RBL RWL VDD VSS timing_pull
 XRC1 RBL RWL VDD VSS timing_pull

@@ -81,3 +81,5 @@ Each entry is a failure met while the macro was designed, with its cause and the
 **Equalize released just in time.** With PCH_N made from CKT through four stages, the array precharge turned off only 6 to 15 ps before the first wordline crossed 0.1 VDD at tt and ff, and at ss it overlapped in 15 of 19 read cycles once CKT was loaded. PCH_N and SPCH_N are now made from the gated clock's first gate in three stages, where the wordline is six.
 
 **The trim co-simulation stops at two samples.** At tt samples 3 and 5, the search deck stopped with a time step too small at 320 ns, so those runs give no trimmed offset. The cause is not found yet, and the row stands in the pending list.
+
+**The pattern post could not read its column.** signoff passes a row parameter as `0.0`, and the pattern measurement accepted only `0` to `3`, so the first pattern run measured nothing. The column is now read as a number and must be a whole address from 0 to 3; a unit test holds both forms and rejects the rest.
