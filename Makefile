@@ -82,3 +82,11 @@ blocks:
 
 clean:
 	rm -rf build
+
+# drawn sense core, from the kit's PCells
+.PHONY: layout
+layout: build/gds/sense_core.gds
+
+build/gds/sense_core.gds doc/sense_core_layout.png &: layout/sense_core.py spice/sense_core.spice
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sense_core.py
