@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sense_offset import SLICES, SearchError, environment_paths, measure_offsets
 
 WINDOW_MV = (-60.3, 59.7)
-STEPS = 11
+STEPS = 10
 
 
 def main():

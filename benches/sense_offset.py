@@ -8,8 +8,23 @@ from pathlib import Path
 
 SLICES = 4
 CODE_LIMIT = 31
-STROBE_END = "2.5n"
-READ_AT = "2.4n"
+
+# Strobe timing at 100 MHz, in ns from the start of each cycle. The slice-input precharge is
+# released half a nanosecond before SAE, as the macro's clock and dummy wordline release it.
+PERIOD_NS = 10.0
+RELEASE_NS = -0.5
+SAE_NS = 0.15
+SAE_HIGH_NS = 4.9
+PRECHARGE_NS = 5.3
+READ_NS = 2.4
+PAUSE_NS = 6.0
+# The transient runs on from strobe to strobe; its stop time bounds the strobes of one session.
+STROBE_LIMIT = 4000
+# The decision resolves a fraction of a millivolt on nodes near the supply, where Newton's default
+# relative tolerance of 1e-3 leaves about a millivolt: at 1e-3 the offsets moved by up to 2 mV,
+# at 1e-4 they agree with 3e-5 and with a 0.1 ns step to 0.12 mV.
+MAX_STEP = "0.25n"
+RELTOL = 1e-4
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -22,8 +37,13 @@ class WindowError(SearchError):
 
 
 def bisect(decide, count, low_mv, high_mv, steps):
-    """Input difference v(SA_P) - v(SA_N) in mV at which each of count outputs flips from 0 to 1."""
-    if count < 1 or steps < 0 or not low_mv < high_mv:
+    """Input difference in mV at which each of count outputs flips from 0 to 1.
+
+    low_mv and high_mv are one bound for every output, or a list with one bound for each.
+    """
+    lows = list(low_mv) if isinstance(low_mv, (list, tuple)) else [low_mv] * count
+    highs = list(high_mv) if isinstance(high_mv, (list, tuple)) else [high_mv] * count
+    if count < 1 or steps < 0 or len(lows) != count or len(highs) != count or not all(low < high for low, high in zip(lows, highs)):
         raise SearchError(f"bad search window: count {count}, {low_mv} to {high_mv} mV, {steps} steps")
 
     def ask(differences):
@@ -33,13 +53,12 @@ def bisect(decide, count, low_mv, high_mv, steps):
         return answer
 
     # check both ends of the window
-    if any(ask([low_mv] * count)):
-        raise WindowError(f"an output is already 1 at {low_mv} mV")
-    if not all(ask([high_mv] * count)):
-        raise WindowError(f"an output is still 0 at {high_mv} mV")
+    if any(ask(lows)):
+        raise WindowError(f"an output is already 1 at {lows} mV")
+    if not all(ask(highs)):
+        raise WindowError(f"an output is still 0 at {highs} mV")
 
     # halve every window at once
-    lows, highs = [low_mv] * count, [high_mv] * count
     for _ in range(steps):
         middles = [(low + high) / 2 for low, high in zip(lows, highs)]
         for index, bit in enumerate(ask(middles)):
@@ -48,6 +67,19 @@ def bisect(decide, count, low_mv, high_mv, steps):
             else:
                 lows[index] = middles[index]
     return [(low + high) / 2 for low, high in zip(lows, highs)]
+
+
+def line_fit(points):
+    """Gain and intercept of y = gain x + intercept through (x, y) points, by least squares."""
+    if len(points) < 3:
+        raise SearchError(f"{len(points)} points are too few for a line")
+    mean_x = sum(x for x, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread <= 0:
+        raise SearchError("the points share one x, so no line fits")
+    gain = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return gain, mean_y - gain * mean_x
 
 
 def trim_bits(code):
@@ -95,13 +127,17 @@ def strobe_deck(differences_mv, codes, header, netlist):
 
     # static inputs through kit buffers (the colmux address, data and write enable share one at 0)
     statics = {f"trim{index}": level for index, level in enumerate(levels)}
-    statics |= {"low": 0, "pch_n": 1}
+    statics |= {"low": 0}
     for name, level in statics.items():
         lines.append(f"XB{name} {name} {name}_in vstim 0 sg13g2_buf_1")
         lines.append(f"V{name} {name}_in 0 {'{vdd}' if level else '0'}")
 
-    # SAE rises at 0.15 ns with a 100 ps edge
-    lines += ["XBsae sae sae_in vstim 0 sg13g2_buf_4", "Vsae sae_in 0 pwl(0 0 0.15n 0 0.25n {vdd})", ""]
+    # precharge and SAE of every cycle, 100 ps edges, first strobe in the second cycle
+    release = PERIOD_NS + RELEASE_NS
+    lines.append("XBpch_n pch_n pch_n_in vstim 0 sg13g2_buf_1")
+    lines.append(f"Vpch_n pch_n_in 0 pulse(0 {{vdd}} {release:g}n 0.1n 0.1n {PRECHARGE_NS - RELEASE_NS - 0.1:g}n {PERIOD_NS:g}n)")
+    lines += ["XBsae sae sae_in vstim 0 sg13g2_buf_4",
+              f"Vsae sae_in 0 pulse(0 {{vdd}} {PERIOD_NS + SAE_NS:g}n 0.1n 0.1n {SAE_HIGH_NS:g}n {PERIOD_NS:g}n)", ""]
 
     # blocks and the control inputs that SO drives
     bitlines = " ".join(f"bl{column}" for column in range(16)) + " " + " ".join(f"blb{column}" for column in range(16))
@@ -115,10 +151,23 @@ def strobe_deck(differences_mv, codes, header, netlist):
     lines.append("")
 
     # start the SR latches at 0 so that a missing decision shows
-    lines.append(".ic " + " ".join(f"v(xcore.x{slice_}.qb)={supply_of(header)} v(xcore.x{slice_}.q)=0" for slice_ in range(SLICES)))
+    text = Path(netlist).read_text()
+    lines.append(".ic " + " ".join(f"v({inner(text, slice_, 'qb')})={supply_of(header)} v({inner(text, slice_, 'q')})=0"
+                                   for slice_ in range(SLICES)))
 
     lines += [".end", ""]
     return "\n".join(lines)
+
+
+def inner(netlist_text, slice_, node):
+    """Probe name of a slice's inner node: hierarchical on the schematic, flat on an extracted core."""
+    body = re.search(r"(?ims)^\.subckt\s+sense_core\b(.*?)^\.ends", netlist_text)
+    if not body:
+        raise SearchError("the netlist has no sense_core subcircuit")
+    flat = f"x{slice_}_{node}"
+    if re.search(rf"(?i)(?<![\w.]){flat}(?![\w.])", body[1]):
+        return f"xcore.{flat}"
+    return f"xcore.x{slice_}.{node}"
 
 
 def parse_decisions(text, supply):
@@ -162,7 +211,11 @@ def spice_environment(folder):
 
 
 class Strobes:
-    """One ngspice process in pipe mode that holds the circuit, so the models and the mismatch draw are loaded once."""
+    """One ngspice process in pipe mode that strobes the circuit at 100 MHz in one transient.
+
+    Each strobe resumes the transient for one cycle, so every decision follows the last one as
+    in a read, and the models and the mismatch draw are loaded once.
+    """
 
     TROUBLE = re.compile(r"(?im)^.*(\berror\b|timestep too small|aborted|no such vector|cannot|not found|unknown).*$")
 
@@ -172,12 +225,21 @@ class Strobes:
         self.supply = supply_of(header)
         self.codes = list(codes)
         self.count = 0
+        self.strobes = 0
+        self.history = []
+        self.records = []
+        self.fits = None
+        self.sae_ns = None
+        text = Path(netlist).read_text()
+        self.probes = {(node, slice_): inner(text, slice_, node) for node in ("outp", "outn") for slice_ in range(SLICES)}
         deck = self.folder / f"{name}.sp"
         deck.write_text(strobe_deck([0.0] * SLICES, self.codes, Path(header).resolve(), Path(netlist).resolve()))
         self.log = open(self.folder / f"{name}.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=spice_environment(self.folder), stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.command(["set num_threads=1", f"source {deck.name}"])
+        saved = " ".join(f"v(so{slice_}) v(sa_p{slice_}) v(sa_n{slice_})" for slice_ in range(SLICES)) + " v(sae) "
+        saved += " ".join(f"v({probe})" for probe in self.probes.values())
+        self.command(["set num_threads=1", f"source {deck.name}", f"save {saved}"])
 
     def command(self, lines):
         """Send control lines and return what ngspice wrote; any error raises."""
@@ -206,18 +268,66 @@ class Strobes:
         self.codes = list(codes)
 
     def decide(self, differences_mv):
+        """Decisions of the next strobe; the differences are set while the slices are in reset."""
         if len(differences_mv) != SLICES:
             raise SearchError("a strobe takes four differences")
+        if self.strobes >= STROBE_LIMIT:
+            raise SearchError(f"more than {STROBE_LIMIT} strobes in one session")
         lines = []
         for slice_, difference in enumerate(differences_mv):
             lines.append(f"alter vp{slice_} dc={self.supply + difference / 2000:.9f}")
             lines.append(f"alter vn{slice_} dc={self.supply - difference / 2000:.9f}")
-        lines.append(f"tran 10p {STROBE_END}")
+
+        # run to the reset phase after this strobe
+        self.strobes += 1
+        cycle = self.strobes * PERIOD_NS
+        lines += ["delete all", f"stop when time > {cycle + PAUSE_NS:g}n"]
+        if self.strobes == 1:
+            lines += [f"option reltol={RELTOL:g}", f"tran 20p {(STROBE_LIMIT + 2) * PERIOD_NS:g}n 0 {MAX_STEP}"]
+        else:
+            lines.append("resume")
         for slice_ in range(SLICES):
-            for node, path in (("so", f"so{slice_}"), ("outp", f"xcore.x{slice_}.outp"), ("outn", f"xcore.x{slice_}.outn")):
-                lines.append(f"meas tran {node}{slice_}_v find v({path}) at={READ_AT}")
-        lines.append("destroy all")
-        return parse_decisions(self.command(lines), self.supply)
+            at = f"{cycle + READ_NS:g}n"
+            lines.append(f"meas tran so{slice_}_v find v(so{slice_}) at={at}")
+            lines.append(f"meas tran outp{slice_}_v find v({self.probes['outp', slice_]}) at={at}")
+            lines.append(f"meas tran outn{slice_}_v find v({self.probes['outn', slice_]}) at={at}")
+        decisions = parse_decisions(self.command(lines), self.supply)
+
+        # input difference where SAE crosses half the supply, the split that a read reports
+        if self.sae_ns is None:
+            found = re.search(rf"(?m)^\s*sae_at\s*=\s*({NUMBER})", self.command([f"meas tran sae_at when v(sae)={self.supply / 2:g} cross=1"]))
+            if not found:
+                raise SearchError(f"SAE did not cross half the supply in the first strobe; see {self.log.name}")
+            self.sae_ns = float(found[1]) * 1e9 - PERIOD_NS
+        at = f"{cycle + self.sae_ns:.6f}n"
+        lines = [f"meas tran {side}{slice_}_v find v(sa_{side}{slice_}) at={at}" for slice_ in range(SLICES) for side in "pn"]
+        text = self.command(lines)
+        inputs = []
+        for slice_ in range(SLICES):
+            found = [re.search(rf"(?mi)^\s*{side}{slice_}_v\s*=\s*({NUMBER})", text) for side in "pn"]
+            if not all(found):
+                raise SearchError(f"slice {slice_}: no input difference at SAE; see {self.log.name}")
+            inputs.append((float(found[0][1]) - float(found[1][1])) * 1000)
+        self.history.append(decisions)
+        self.records.append((list(differences_mv), inputs))
+        return decisions
+
+    def calibrate(self):
+        """Gain and intercept from the applied difference to the input difference at SAE, for each slice."""
+        start = len(self.records)
+        for applied in (-20.0, 20.0, 0.3):
+            self.decide([applied] * SLICES)
+        self.fits = self.fit(start)
+
+    def fit(self, start):
+        fits = []
+        for slice_ in range(SLICES):
+            points = [(applied[slice_], inputs[slice_]) for applied, inputs in self.records[start:]]
+            gain, intercept = line_fit(points)
+            if not 0.05 < gain < 2.0:
+                raise SearchError(f"slice {slice_}: input gain {gain:.3f} from the applied difference is implausible")
+            fits.append((gain, intercept))
+        return fits
 
     def close(self):
         if self.process.poll() is None:
@@ -233,15 +343,20 @@ class Strobes:
         self.close()
 
 
-def measure_offsets(codes, header, netlist, folder, low_mv=-80.3, high_mv=79.7, steps=12, strobes=None, log=print):
+def measure_offsets(codes, header, netlist, folder, low_mv=-80.3, high_mv=79.7, steps=12, strobes=None, log=print, history=None):
     """Offsets in mV of the four slices at four signed codes (negative sets the sign bit).
 
-    The offset is minus the input difference at which the output flips, so a slice
+    The offset is minus the input difference at SAE at which the output flips, so a slice
     that reads 1 at zero input has a positive offset, and a positive code raises it.
-    low_mv and high_mv bound the input difference at the flip. The window is off
-    centre on purpose, since a strobe at exactly zero difference on a matched
-    circuit stays metastable. An open Strobes session may be passed in to keep one
-    circuit over many calls.
+    low_mv and high_mv bound that input difference. The applied difference reaches the
+    inputs with a gain below one, since the inputs settle through the bitlines only after
+    the precharge is released, so the search runs on the applied difference and each
+    strobe records the input difference at SAE; a line fitted through those points gives
+    the flip in input terms. The window is off centre on purpose, since a strobe at exactly
+    zero difference on a matched circuit stays metastable. An open Strobes session may be
+    passed in to keep one circuit over many calls. With history True or False, every
+    strobe of the search follows a strobe at the window's top or bottom, which every
+    slice decides as 1 or 0, so the offset after a decided 1 or 0 is found.
     """
     own = strobes is None
     if own:
@@ -249,18 +364,29 @@ def measure_offsets(codes, header, netlist, folder, low_mv=-80.3, high_mv=79.7, 
     try:
         if strobes.codes != list(codes):
             strobes.set_codes(codes)
-        calls = []
-
-        def decide(differences):
-            calls.append(differences)
-            return strobes.decide(differences)
-
-        flips = bisect(decide, SLICES, low_mv, high_mv, steps)
+        if strobes.fits is None:
+            strobes.calibrate()
+        start = len(strobes.records)
+        lows = [(low_mv - intercept) / gain for gain, intercept in strobes.fits]
+        highs = [(high_mv - intercept) / gain for gain, intercept in strobes.fits]
+        decide = strobes.decide
+        if history is not None:
+            def decide(differences):
+                previous = strobes.decide(highs if history else lows)
+                if previous != [history] * SLICES:
+                    raise SearchError(f"the strobe before the search strobe decided {previous}, not all {history}")
+                return strobes.decide(differences)
+        flips = bisect(decide, SLICES, lows, highs, steps)
+        strobes.fits = strobes.fit(start)
     finally:
         if own:
             strobes.close()
-    log(f"codes {list(codes)}: {len(calls)} strobes, offsets " + " ".join(f"{-flip:.3f}" for flip in flips) + " mV")
-    return [-flip for flip in flips]
+    offsets = [-(gain * flip + intercept) for flip, (gain, intercept) in zip(flips, strobes.fits)]
+    gains = " ".join(f"{gain:.3f}" for gain, _ in strobes.fits)
+    after = "" if history is None else f" after a {int(history)}"
+    log(f"codes {list(codes)}{after}: {len(strobes.records) - start} strobes, input gains {gains}, offsets "
+        + " ".join(f"{offset:.3f}" for offset in offsets) + " mV")
+    return offsets
 
 
 def environment_paths():

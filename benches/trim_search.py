@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from sense_offset import SearchError, Strobes, measure_offsets, strobe_deck  # noqa: E402
+from sense_offset import SearchError, Strobes, WindowError, measure_offsets, strobe_deck  # noqa: E402
 
 SLICES = 4
 CODE_BITS = 6 * SLICES
@@ -20,8 +20,12 @@ START_CYCLE = 1
 # One start edge, one dropped strobe, seven sign votes and 5 x 7 magnitude votes
 SEARCH_CYCLES = 1 + 1 + 7 + 5 * 7
 CYCLES = START_CYCLE + SEARCH_CYCLES
-# Ten halvings of the +-80 mV window resolve 0.16 mV, a twentieth of the 3 mV limit
-OFFSET_STEPS = 10
+# Seven halvings of a +-10 mV window about zero resolve 0.16 mV, a twentieth of the 3 mV limit;
+# a residual outside that window is searched again in a +-80 mV one
+OFFSET_WINDOW_MV = (-10.3, 9.7)
+OFFSET_STEPS = 7
+WIDE_WINDOW_MV = (-80.3, 79.7)
+WIDE_STEPS = 10
 VVP = "trim_ctrl.vvp"
 
 
@@ -232,22 +236,37 @@ def main():
         log(f"search failed: {error}")
         return 1
 
-    # Measure before and after trim in one ngspice session
+    # Measure after trim, after a decided 1 and after a decided 0, in one ngspice session
     try:
         with Strobes(header, netlist, folder) as strobes:
-            log("measuring offsets at code 0")
-            untrimmed = measure_offsets([0] * SLICES, header, netlist, folder, steps=OFFSET_STEPS, strobes=strobes, log=log)
-            log(f"measuring offsets at codes {codes}")
-            trimmed = measure_offsets(codes, header, netlist, folder, steps=OFFSET_STEPS, strobes=strobes, log=log)
+            after = {}
+            for previous in (True, False):
+                log(f"measuring offsets at codes {codes} after a {int(previous)}")
+                after[previous] = residuals(strobes, codes, previous)
     except SearchError as error:
         log(f"offset measurement failed: {error}")
         return 1
 
     for i in range(SLICES):
-        print(f"offset_untrimmed_mv = {untrimmed[i]:.4f}")
         print(f"trim_code = {codes[i]}")
-        print(f"offset_trimmed_mv = {abs(trimmed[i]):.4f}")
+        print(f"offset_after_one_mv = {after[True][i]:.4f}")
+        print(f"offset_after_zero_mv = {after[False][i]:.4f}")
+        print(f"offset_trimmed_mv = {worse(after[True][i], after[False][i]):.4f}")
     return 0
+
+
+def residuals(strobes, codes, previous):
+    """Offsets at the found codes after a decided 1 or 0, in the narrow window or else the wide one."""
+    try:
+        return measure_offsets(codes, None, None, None, *OFFSET_WINDOW_MV, OFFSET_STEPS, strobes=strobes, log=log, history=previous)
+    except WindowError as error:
+        log(f"{error}; searching the wide window")
+        return measure_offsets(codes, None, None, None, *WIDE_WINDOW_MV, WIDE_STEPS, strobes=strobes, log=log, history=previous)
+
+
+def worse(first, second):
+    """The larger magnitude of two offsets."""
+    return max(abs(first), abs(second))
 
 
 if __name__ == "__main__":

@@ -172,8 +172,8 @@ def read_schedule():
         schedule.strobe(code)
     schedule.read(9, 0)
     schedule.read(9, 3)
-    # A trim code loads one side of each slice more than the other, so reads at large codes of both signs
-    for code in (20, -20):
+    # A trim code loads one side of each slice more than the other, so reads at full-scale codes of both signs
+    for code in (31, -31):
         schedule.read(6, 1, code=code)
         schedule.read(9, 3, code=code)
     return schedule

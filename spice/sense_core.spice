@@ -8,8 +8,6 @@ X1 SO1 SA_P1 SA_N1 SAE TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 VDD VSS sense_core_
 X2 SO2 SA_P2 SA_N2 SAE TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 VDD VSS sense_core_slice
 X3 SO3 SA_P3 SA_N3 SAE TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 VDD VSS sense_core_slice
 
-* SAE wire estimate, 60 um across four slices
-C0 SAE VSS 12f
 .ends
 
 .subckt sense_core_slice SO INP INN SAE T0 T1 T2 T3 T4 TS VDD VSS

@@ -120,6 +120,45 @@ def test_trim_figures_missing_code_fails():
         trim.figures(offsets)
 
 
+def test_end_ranges_known_answer():
+    offsets = {-31: [-50.0, -40.0], 0: [2.0, -1.0], 31: [60.0, 45.0]}
+    assert trim.end_ranges(offsets) == pytest.approx([52.0, 58.0, 39.0, 46.0])
+
+
+def test_end_ranges_reversed_trim_is_negative():
+    offsets = {-31: [50.0], 0: [0.0], 31: [-45.0]}
+    assert trim.end_ranges(offsets) == pytest.approx([-50.0, -45.0])
+
+
+@pytest.mark.parametrize("offsets", [{-31: [1.0], 0: [0.0]}, {-31: [1.0], 0: [0.0, 1.0], 31: [2.0]}, {}])
+def test_end_ranges_missing_or_uneven_fails(offsets):
+    with pytest.raises(SearchError):
+        trim.end_ranges(offsets)
+
+
+def test_memory_steps_known_answer():
+    steps = [1.8] * 62
+    assert trim.memory_steps([1.0, 2.0], [1.36, 1.1], steps) == pytest.approx([0.2, 0.5])
+    assert trim.memory_steps([1.36, 1.1], [1.0, 2.0], steps) == pytest.approx([0.2, 0.5])
+
+
+@pytest.mark.parametrize("after_one, after_zero, steps", [([1.0], [1.0], []), ([1.0], [1.0], [-1.8] * 62),
+                                                          ([1.0, 2.0], [1.0], [1.8] * 62), ([], [], [1.8])])
+def test_memory_steps_bad_input_fails(after_one, after_zero, steps):
+    with pytest.raises(SearchError):
+        trim.memory_steps(after_one, after_zero, steps)
+
+
+def test_line_fit_known_answer():
+    assert sense_offset.line_fit([(-20.0, -9.0), (20.0, 9.4), (0.3, 0.335)]) == pytest.approx((0.46, 0.2), abs=1e-3)
+
+
+@pytest.mark.parametrize("points", [[(1.0, 2.0), (2.0, 3.0)], [(1.0, 2.0), (1.0, 3.0), (1.0, 4.0)]])
+def test_line_fit_degenerate_fails(points):
+    with pytest.raises(SearchError):
+        sense_offset.line_fit(points)
+
+
 def test_trim_groups_cover_every_code():
     codes = [code for group in trim.groups() for code in group]
     assert all(len(group) == 4 for group in trim.groups())
@@ -134,6 +173,17 @@ def test_measure_offsets_behavioural_comparator(tmp_path):
     offsets = measure_offsets([0, 3, -7, 31], CASES / "sense_header.spice", CASES / "sense_comparator.spice",
                               tmp_path, -40.3, 39.7, 12)
     assert offsets == pytest.approx([-7.3, 3.1, -0.6, 21.7], abs=0.03)
+
+
+def test_measure_offsets_after_one_and_zero_on_a_memoryless_comparator(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    print("searching a behavioural comparator after a 1 and after a 0")
+    with sense_offset.Strobes(CASES / "sense_header.spice", CASES / "sense_comparator.spice", tmp_path) as strobes:
+        after = [measure_offsets([0] * 4, None, None, None, -40.3, 39.7, 11, strobes=strobes, history=previous)
+                 for previous in (True, False)]
+        assert strobes.history[-2] == [False] * 4
+    for offsets in after:
+        assert offsets == pytest.approx([-7.3, 3.1, -0.6, 21.7], abs=0.05)
 
 
 def test_measure_offsets_missing_header_fails(tmp_path):

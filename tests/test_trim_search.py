@@ -262,3 +262,11 @@ def test_cosimulation_against_standin(tmp_path):
     report(f"done at {done_ns} ns, word {word:06x}")
     assert trim_search.slice_codes(word) == [-6, 4, -1, 14]
     assert abs(done_ns - (trim_search.START_CYCLE + 0.5 + 43) * trim_search.PERIOD_NS) < 1
+
+
+# Trimmed figure
+
+def test_worse_offset_in_both_orders():
+    assert trim_search.worse(1.2, -2.5) == 2.5
+    assert trim_search.worse(-2.5, 1.2) == 2.5
+    assert trim_search.worse(0.3, 0.1) == 0.3
