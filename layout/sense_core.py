@@ -27,6 +27,12 @@ COLUMN_GAP = 0.3    # between trim columns
 GATE_Y = -0.40      # gate contact centre, below the active
 TRACK0 = 0.40       # first rail beyond the devices
 ROW_SPACE = 0.6     # between the outer rails of neighbouring rows
+SPACED = 2          # track step of the matched rails
+
+# matched pairs from the outside in, each net on the side of its partner's mirror image
+MIRRORED = [("set", "clr"), ("INP", "INN"), ("outn", "outp"), ("dp", "dn")]
+CENTRE = "tail"
+NESTED = [pair[0] for pair in MIRRORED] + [CENTRE] + [pair[1] for pair in reversed(MIRRORED)]
 
 
 def fail(message):
@@ -94,8 +100,11 @@ class Canvas:
         shape = db.Box(um(snap(self.dx + min(x0, x1))), um(snap(ya)), um(snap(self.dx + max(x0, x1))), um(snap(yb)))
         self.cell.shapes(self.layout.layer(*layer)).insert(shape)
 
-    def place(self, pcell, x, y):
-        mirror = db.Trans.M0 if self.flip else db.Trans.R0
+    def place(self, pcell, x, y, turned=False):
+        if turned:
+            mirror = db.Trans.R180 if self.flip else db.Trans.M90
+        else:
+            mirror = db.Trans.M0 if self.flip else db.Trans.R0
         self.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(mirror, um(snap(self.dx + x)), um(snap(self.y(y))))))
 
     def via(self, level, x, y, long=False):
@@ -162,16 +171,24 @@ class Mos(Item):
         self.strips = boxes[METAL[1]]
         self.polys = boxes[GATPOLY]
         self.top = max(b[3] for b in self.strips)
-        for index, strip in enumerate(self.strips):
-            self.terminals.append((s if index % 2 == 0 else d, (strip[0] + strip[2]) / 2, "sd", strip[3]))
-        self.gate = (self.polys[0][0] + self.polys[-1][2]) / 2
-        self.terminals.append((g, self.gate, "g", GATE_Y - 0.15))
+        self.centre = (min(b[0] for b in active) + max(b[2] for b in active)) / 2
+        self.upright = [(s if index % 2 == 0 else d, (strip[0] + strip[2]) / 2, "sd", strip[3]) for index, strip in enumerate(self.strips)]
+        self.upright.append((g, (self.polys[0][0] + self.polys[-1][2]) / 2, "g", GATE_Y - 0.15))
+        self.turn(False)
+
+    def turn(self, turned):
+        """Mirror the device about its own centre."""
+        self.turned = turned
+        self.terminals = [(net, self.x(x), band, y) for net, x, band, y in self.upright]
+
+    def x(self, x):
+        return 2 * self.centre - x if self.turned else x
 
     def draw(self, canvas):
-        canvas.place(self.cell, 0, 0)
+        canvas.place(self.cell, 2 * self.centre if self.turned else 0, 0, self.turned)
         for poly in self.polys:
-            canvas.box(GATPOLY, poly[0], GATE_Y, poly[2], poly[1] + 0.01)
-        gate_contact(canvas, self.polys[0][0], self.polys[-1][2])
+            canvas.box(GATPOLY, self.x(poly[0]), GATE_Y, self.x(poly[2]), poly[1] + 0.01)
+        gate_contact(canvas, *sorted((self.x(self.polys[0][0]), self.x(self.polys[-1][2]))))
 
 
 class Column(Item):
@@ -189,18 +206,33 @@ class Column(Item):
         self.source, self.drain = boxes[METAL[1]]
         self.poly = boxes[GATPOLY][0]
         self.top = (self.count - 1) * FINGER_PITCH + self.source[3]
-        self.terminals = [(first["s"], (self.source[0] + self.source[2]) / 2, "sd", self.top),
-                          (first["d"], (self.drain[0] + self.drain[2]) / 2, "sd", self.top),
-                          (first["g"], (self.poly[0] + self.poly[2]) / 2, "g", GATE_Y - 0.15)]
+        self.centre = (min(b[0] for b in active) + max(b[2] for b in active)) / 2
+        self.nets = first["s"], first["d"], first["g"]
+        self.turn(False)
+
+    def turn(self, turned):
+        """Swap the source and drain sides, so that neighbouring columns face strips of one net."""
+        self.turned = turned
+        source, drain, gate = self.nets
+        self.terminals = [(source, self.x((self.source[0] + self.source[2]) / 2), "sd", self.top),
+                          (drain, self.x((self.drain[0] + self.drain[2]) / 2), "sd", self.top),
+                          (gate, self.x((self.poly[0] + self.poly[2]) / 2), "g", GATE_Y - 0.15)]
+
+    def x(self, x):
+        return 2 * self.centre - x if self.turned else x
+
+    def sides(self):
+        source, drain, _ = self.nets
+        return (drain, source) if self.turned else (source, drain)
 
     def draw(self, canvas):
         span = (self.count - 1) * FINGER_PITCH
         for index in range(self.count):
-            canvas.place(self.cell, 0, index * FINGER_PITCH)
+            canvas.place(self.cell, 2 * self.centre if self.turned else 0, index * FINGER_PITCH, self.turned)
         for strip in (self.source, self.drain):
-            canvas.box(METAL[1], strip[0], strip[1], strip[2], strip[3] + span)
-        canvas.box(GATPOLY, self.poly[0], GATE_Y, self.poly[2], self.poly[3] + span)
-        gate_contact(canvas, self.poly[0], self.poly[2])
+            canvas.box(METAL[1], self.x(strip[0]), strip[1], self.x(strip[2]), strip[3] + span)
+        canvas.box(GATPOLY, self.x(self.poly[0]), GATE_Y, self.x(self.poly[2]), self.poly[3] + span)
+        gate_contact(canvas, *sorted((self.x(self.poly[0]), self.x(self.poly[2]))))
 
 
 class Tap(Item):
@@ -317,6 +349,11 @@ def build_slice(layout, kit, circuit, index):
         width = sum(item.width for item in items) + GAP * (len(items) - 1)
         row.pack(items, axis - width / 2)
 
+        # mirror the right half onto the left
+        for item, x in row.items:
+            if isinstance(item, Mos) and x + item.width / 2 > axis + 0.01:
+                item.turn(True)
+
     # pick the device groups
     pair = take("XN0", "XN1")
     tail = take("XN2")[0]
@@ -362,6 +399,12 @@ def build_slice(layout, kit, circuit, index):
         for column in columns.get((vertical, "right"), []):
             row.add(column, x)
             x += column.width + COLUMN_GAP
+
+        # turn columns so that facing strips share a net where they can
+        facing = None
+        for column, _ in sorted(row.items, key=lambda entry: entry[1]):
+            column.turn(column.nets[1] == facing)
+            facing = column.sides()[1]
         return row
 
     rows = []
@@ -492,8 +535,14 @@ def wire_slice(layout, rows, width, axis, circuit, index):
             spans[net] = (low, high)
 
     columns = {}
-    first, last = math.ceil((0.6 - axis) / PITCH - 0.5), math.floor((width - 0.6 - axis) / PITCH - 0.5)
-    reserved = {"INP": -1, "INN": 0, "dp": -2, "dn": 1}
+    first, last = math.ceil((0.6 - axis) / PITCH), math.floor((width - 0.6 - axis) / PITCH)
+
+    # reserve mirrored spines for the matched nets, every other column, and keep all others two columns clear
+    reserved = {CENTRE: 0}
+    for depth, (left, right) in enumerate(reversed(MIRRORED)):
+        reserved[left], reserved[right] = -2 * (depth + 1), 2 * (depth + 1)
+    for column in range(-2 * len(MIRRORED) - 3, 2 * len(MIRRORED) + 4):
+        columns[column] = [(-2, len(bands) + 1)]
 
     def free(column, span):
         return all(span[1] < other[0] or span[0] > other[1] for other in columns.get(column, []))
@@ -505,7 +554,7 @@ def wire_slice(layout, rows, width, axis, circuit, index):
             column = reserved[net]
         else:
             xs = sorted(x for _, x in reach[net] if x is not None)
-            target = round((xs[len(xs) // 2] - axis) / PITCH - 0.5) if xs else 0
+            target = round((xs[len(xs) // 2] - axis) / PITCH) if xs else 0
             for step in range(0, 2 * (last - first) + 2):
                 column = target + (step + 1) // 2 * (1 if step % 2 else -1)
                 if first <= column <= last and free(column, span):
@@ -513,7 +562,7 @@ def wire_slice(layout, rows, width, axis, circuit, index):
             else:
                 fail(f"no room for a spine of {net}")
         columns.setdefault(column, []).append(span)
-        spine[net] = snap(axis + (column + 0.5) * PITCH)
+        spine[net] = snap(axis + column * PITCH)
 
     # pack the rails of each band left to right
     for number, band in enumerate(bands):
@@ -522,16 +571,32 @@ def wire_slice(layout, rows, width, axis, circuit, index):
         xs = {}
         for net, x, y in band["terminals"]:
             xs.setdefault(net, []).append(x)
-        intervals = []
+        intervals = {}
         for net, points in xs.items():
             if net in spine:
                 points = points + [spine[net]]
             x0, x1 = min(points) - PAD, max(points) + PAD
             if x1 - x0 < 0.8:
                 x0, x1 = (x0 + x1) / 2 - 0.4, (x0 + x1) / 2 + 0.4
-            intervals.append((x0, x1, net))
-        ends, track = [], {}
-        for x0, x1, net in sorted(intervals):
+            intervals[net] = (x0, x1)
+
+        # give both nets of a matched pair one span, mirrored about the axis
+        for left, right in MIRRORED + [(CENTRE, CENTRE)]:
+            spans_here = [intervals[n] if n == left else (2 * axis - intervals[n][1], 2 * axis - intervals[n][0])
+                          for n in (left, right) if n in intervals]
+            if spans_here:
+                x0, x1 = min(a for a, _ in spans_here), max(b for _, b in spans_here)
+                for net in {left, right} & set(intervals):
+                    intervals[net] = (x0, x1) if net == left else (2 * axis - x1, 2 * axis - x0)
+
+        # nest the matched rails innermost, every other track, in alternate order from band to band
+        order = [net for net in NESTED if net in intervals]
+        if number % 2:
+            order.reverse()
+        track = {net: (SPACED * position, *intervals[net]) for position, net in enumerate(order)}
+        ends = [math.inf] * (SPACED * len(order))
+        for net in sorted((n for n in intervals if n not in track), key=lambda n: intervals[n]):
+            x0, x1 = intervals[net]
             for number_track, end in enumerate(ends):
                 if x0 >= end + 0.25:
                     ends[number_track] = x1
@@ -540,6 +605,8 @@ def wire_slice(layout, rows, width, axis, circuit, index):
             else:
                 ends.append(x1)
                 track[net] = (len(ends) - 1, x0, x1)
+        if order and len(ends) == SPACED * len(order):
+            ends = ends[:SPACED * (len(order) - 1) + 1]
         band["tracks"], band["count"] = track, len(ends)
 
     # stack the rows from the bottom
