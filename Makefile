@@ -12,9 +12,9 @@ BLOCK_CORNERS ?= tt ss ff
 
 export PDK = ihp-sg13g2
 
-.PHONY: all setup generated rtl unit signoff test read bench blocks drift plots check-generated clean
+.PHONY: all setup generated rtl unit signoff test read bench blocks crossings drift plots check-generated clean
 
-all: generated rtl
+all: generated rtl layout
 
 # packages, on a fresh machine
 setup:
@@ -79,6 +79,19 @@ blocks:
 	    bash scripts/run_block.sh $$deck $$corner || exit 1; \
 	  done; \
 	done
+
+# block decks at the crossings of the supply and temperature ranges, recorded in doc/crossings.md
+# Every run goes on after a failure, so the record shows each one.
+CROSSING_CORNERS := ss_hot ff_low sf fs tt_wcs tt_bcs
+CROSSING_JOBS ?= 1
+
+crossings:
+	@mkdir -p build/blocks
+	@for deck in $(BLOCK_DECKS); do for corner in $(CROSSING_CORNERS); do echo "$$deck $$corner"; done; done | \
+	  xargs -P $(CROSSING_JOBS) -L 1 sh -c 'name=$$(basename $$0 .sp)_$$1; \
+	    bash scripts/run_block.sh $$0 $$1 > build/blocks/$$name.out 2>&1; status=$$?; \
+	    echo "exit $$status" >> build/blocks/$$name.out; echo "$$name: exit $$status"'
+	$(PYTHON) scripts/crossings.py --corners "$(CROSSING_CORNERS)" --out doc/crossings.md
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ set -euo pipefail
 
 usage() {
     echo "usage: scripts/run_block.sh DECK CORNER" >&2
-    echo "corners: tt ss ff sf fs ss_hot ff_low" >&2
+    echo "corners: tt ss ff sf fs ss_hot ff_low tt_wcs tt_bcs" >&2
     exit 2
 }
 
@@ -14,6 +14,7 @@ deck=$1
 corner=$2
 
 # resolve corner
+passives=
 case $corner in
     tt)     section=mos_tt; vdd=1.20; temp=27 ;;
     ss)     section=mos_ss; vdd=1.08; temp=-20 ;;
@@ -22,6 +23,8 @@ case $corner in
     fs)     section=mos_fs; vdd=1.32; temp=-20 ;;
     ss_hot) section=mos_ss; vdd=1.08; temp=100 ;;
     ff_low) section=mos_ff; vdd=1.08; temp=100 ;;
+    tt_wcs) section=mos_tt; vdd=1.20; temp=27; passives=wcs ;;
+    tt_bcs) section=mos_tt; vdd=1.20; temp=27; passives=bcs ;;
     *) echo "run_block: unknown corner '$corner'" >&2; usage ;;
 esac
 
@@ -53,8 +56,24 @@ sed -e "s/^\.lib cornerMOSlv\.lib mos_[a-z_]*/.lib cornerMOSlv.lib $section/" \
     -e "s/^\.temp .*/.temp $temp/" \
     "$deck" > "$copy"
 
+# set the passive corners
+# A deck that uses no kit resistor or capacitor has no cornerRES or cornerCAP line, so both
+# sections are added under the MOS line and the run is the same as at tt.
+if [ -n "$passives" ]; then
+    for kind in RES:res CAP:cap; do
+        library=corner${kind%%:*}.lib
+        line=".lib $library ${kind#*:}_$passives"
+        count=$(grep -c "^\.lib $library " "$copy" || true)
+        case $count in
+            0) sed -i "/^\.lib cornerMOSlv\.lib /a $line" "$copy" ;;
+            1) sed -i "s/^\.lib $library .*/$line/" "$copy" ;;
+            *) echo "run_block: $deck has $count $library lines, needs at most 1" >&2; exit 1 ;;
+        esac
+    done
+fi
+
 # run ngspice beside the kit's spiceinit
-echo "run_block: $deck at $corner ($section, $vdd V, $temp C)"
+echo "run_block: $deck at $corner ($section${passives:+, passives $passives}, $vdd V, $temp C)"
 cmp -s "$spiceinit" "$out/.spiceinit" || cp "$spiceinit" "$out/.spiceinit"
 status=0
 (cd "$out" && ngspice -b "$name.sp") > "$log" 2>&1 || status=$?

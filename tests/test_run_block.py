@@ -42,3 +42,34 @@ def test_unknown_corner_and_missing_deck_fail():
 
 def test_missing_kit_fails(tmp_path):
     assert run_block(CASES / "block_rc.sp", "tt", PDK_ROOT=str(tmp_path / "nokit")).returncode != 0
+
+
+def figures(done):
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+
+
+def test_passive_corners_move_the_kit_passives():
+    print("rppd and cap_cmim at tt, tt_wcs and tt_bcs")
+    typical = figures(run_block(CASES / "block_passives.sp", "tt"))
+    worst = figures(run_block(CASES / "block_passives.sp", "tt_wcs"))
+    best = figures(run_block(CASES / "block_passives.sp", "tt_bcs"))
+    assert worst["r_kohm"] / typical["r_kohm"] == pytest.approx(286.0 / 260.0, rel=0.01)
+    assert best["r_kohm"] / typical["r_kohm"] == pytest.approx(234.0 / 260.0, rel=0.01)
+    assert worst["c_ff"] / typical["c_ff"] == pytest.approx(1.1, rel=0.01)
+    assert best["c_ff"] / typical["c_ff"] == pytest.approx(0.9, rel=0.01)
+    copy = (ROOT / "build" / "blocks" / "block_passives_tt_bcs.sp").read_text()
+    assert ".lib cornerMOSlv.lib mos_tt" in copy and ".param vdd=1.20" in copy and ".temp 27" in copy
+
+
+def test_passive_corners_added_to_a_deck_without_them():
+    print("RC deck at tt_wcs: sections added, transistor corner typical")
+    done = run_block(CASES / "block_rc.sp", "tt_wcs")
+    assert figures(done)["tau_ns"] == pytest.approx(1.0, rel=0.02)
+    lines = (ROOT / "build" / "blocks" / "block_rc_tt_wcs.sp").read_text().splitlines()
+    assert lines[1] == ".lib cornerMOSlv.lib mos_tt"
+    assert sorted(lines[2:4]) == [".lib cornerCAP.lib cap_wcs", ".lib cornerRES.lib res_wcs"]
+
+
+def test_two_passive_corner_lines_fail():
+    assert run_block(CASES / "block_passives_twice.sp", "tt_bcs").returncode != 0
