@@ -20,6 +20,9 @@ READ_NS = 2.4
 PAUSE_NS = 6.0
 # The transient runs on from strobe to strobe; its stop time bounds the strobes of one session.
 STROBE_LIMIT = 4000
+# A session's first search maps its window with this gain, below the 0.46 of the schematic at every
+# corner so the window errs wide; a window that still misses is searched again after a calibration.
+GAIN_GUESS = 0.35
 # The decision resolves a fraction of a millivolt on nodes near the supply, where Newton's default
 # relative tolerance of 1e-3 leaves about a millivolt: at 1e-3 the offsets moved by up to 2 mV,
 # at 1e-4 they agree with 3e-5 and with a 0.1 ns step to 0.12 mV.
@@ -364,19 +367,15 @@ def measure_offsets(codes, header, netlist, folder, low_mv=-80.3, high_mv=79.7, 
     try:
         if strobes.codes != list(codes):
             strobes.set_codes(codes)
-        if strobes.fits is None:
+        guessed = strobes.fits is None
+        fits = [(GAIN_GUESS, 0.0)] * SLICES if guessed else strobes.fits
+        try:
+            start, flips = search(strobes, fits, low_mv, high_mv, steps, history)
+        except WindowError:
+            if not guessed:
+                raise
             strobes.calibrate()
-        start = len(strobes.records)
-        lows = [(low_mv - intercept) / gain for gain, intercept in strobes.fits]
-        highs = [(high_mv - intercept) / gain for gain, intercept in strobes.fits]
-        decide = strobes.decide
-        if history is not None:
-            def decide(differences):
-                previous = strobes.decide(highs if history else lows)
-                if previous != [history] * SLICES:
-                    raise SearchError(f"the strobe before the search strobe decided {previous}, not all {history}")
-                return strobes.decide(differences)
-        flips = bisect(decide, SLICES, lows, highs, steps)
+            start, flips = search(strobes, strobes.fits, low_mv, high_mv, steps, history)
         strobes.fits = strobes.fit(start)
     finally:
         if own:
@@ -387,6 +386,21 @@ def measure_offsets(codes, header, netlist, folder, low_mv=-80.3, high_mv=79.7, 
     log(f"codes {list(codes)}{after}: {len(strobes.records) - start} strobes, input gains {gains}, offsets "
         + " ".join(f"{offset:.3f}" for offset in offsets) + " mV")
     return offsets
+
+
+def search(strobes, fits, low_mv, high_mv, steps, history):
+    """First record of the search and the applied differences at the flips, in a window mapped by fits."""
+    start = len(strobes.records)
+    lows = [(low_mv - intercept) / gain for gain, intercept in fits]
+    highs = [(high_mv - intercept) / gain for gain, intercept in fits]
+    decide = strobes.decide
+    if history is not None:
+        def decide(differences):
+            previous = strobes.decide(highs if history else lows)
+            if previous != [history] * SLICES:
+                raise SearchError(f"the strobe before the search strobe decided {previous}, not all {history}")
+            return strobes.decide(differences)
+    return start, bisect(decide, SLICES, lows, highs, steps)
 
 
 def environment_paths():

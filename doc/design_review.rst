@@ -5,7 +5,9 @@ The plan was reviewed before design work by readers who had only the specificati
 finding below has a failing case, a severity, the fix taken (or the reason for none) and the bench or
 run that covers it. R1 to R12 are the findings of that review. D1 to D4 came from a second reading of
 the plan against the specification, after the first cut of the macro existed, and D5 to D8 from a
-review of the changes made to the plan in the first cut. The figures in the failing cases were worked
+review of the changes made to the plan in the first cut. F1 to F11 came from a review of the first cut
+as built (its netlists, logs, pending list and a repeat of its CI run), F7 to F11 of them from one more
+reader of the plan's changes for it. The figures in the failing cases were worked
 by hand from the plan's own numbers, except where a case names a bench, whose figure is from a
 schematic simulation.
 
@@ -149,3 +151,68 @@ schematic simulation.
      - Minor
      - The code returns to 0 on the falling edge of the last strobe, before the read-back.
      - ``read``
+   * - F1
+     - The whole run cost about 500 CPU-minutes on 8 cores, and a repeat of its CI on a clean clone took
+       123 minutes and failed on run time-outs, past CI's 120 minutes.
+     - Serious
+     - Profiled: device evaluation is 93 % of a macro run, 3.5 to 4 Newton iterations a time point. Three
+       attempts on the cost are recorded; the budget is still missed and pending. Every run's time limit is
+       now about three times its measured time, so no run times out on a slower host.
+     - CI wall time printed by ``.ci/run``; README run-time table; ``cpu_budget`` in the pending list
+   * - F2
+     - Untrimmed offset sigma of 19.5 mV at tt over 30 samples, so the 40 mV range covers about two sigma.
+     - Serious
+     - Contributions separated by clearing the kit's per-instance mismatch on all groups but one; the latch
+       and reset devices are lengthened (doc/failures.md).
+     - ``offset_sigma`` (stretch, 30 samples at tt)
+   * - F3
+     - Codes found with 100 MHz strobes disagree with single-strobe offsets by up to three steps.
+     - Serious
+     - The offset, trim and trim_search benches now strobe at 100 MHz with the real precharge sequence in one
+       transient, and report offsets in input terms at SAE. The offset after a 1 and after a 0 differ by less
+       than 0.2 mV at tt, so the slice holds no memory worth a step; the disagreement that remains is open.
+     - ``slice_memory`` (a row of the project's own, tt, ss and ff); ``offset_trimmed``
+   * - F4
+     - Two tt trim searches stopped with a time step too small at 320 ns.
+     - Serious
+     - All five tt samples now finish on the schematic; a check that cannot run still fails the row.
+     - ``offset_trimmed`` (5 samples at tt, ss and ff)
+   * - F5
+     - The split at codes +20 and -20 spans 77 to 108 mV at ss, and codes +31 and -31 were not read.
+     - Serious
+     - The read bench reads at codes +31 and -31 as well as 0.
+     - ``bitline_split`` (72 to 121 mV at ss on the schematic)
+   * - F6
+     - The gate-switched trim step follows the pair's overdrive, 1.06 to 2.75 mV over the corners.
+     - Serious
+     - Not fixed: the biased tail waits until the rest of the specification is built.
+     - ``trim_step``, pending
+   * - F7
+     - The CPU budget could not close as first written, and a second full sweep for the core would add 78
+       CPU-minutes.
+     - Serious
+     - The core's configuration measures its range at codes -31, 0 and +31 only.
+     - ``trim_ends`` in ``sense_core.toml``
+   * - F8
+     - The trimmed residual of up to one step plus memory reaches 3.6 mV at the ff step.
+     - Serious
+     - The trimmed offset is reported as the worse of the offsets after a 1 and after a 0. The step is still
+       above 2.2 mV at ff, so the row stays pending with the step.
+     - ``offset_trimmed``, ``slice_memory``
+   * - F9
+     - Extraction loads the sensed input and not the replica, which takes the ss split below 60 mV.
+     - Serious
+     - Not fixed: the drawn core is judged in its own configuration only, and the load twins and the
+       replica's copy of a slice input are not built. Listed as ``input_load`` and ``core_extracted_in_macro``.
+     - ``bitline_split`` at codes 0 and +-31 on the schematic
+   * - F10
+     - A model with one sensed capacitance misses coded reads by 13 to 20 %.
+     - Minor
+     - Not built yet: the model comes with the input load fixed.
+     - ``model_split``, pending
+   * - F11
+     - The kit's LU.b check passes an N+ area that reaches past 20 um from a tie.
+     - Serious
+     - ``scripts/layout_rules.py`` measures the largest N+ distance and the wide-line space margins on the
+       drawn core, with unit tests on shapes of known answer (10.0 um and 0.16 um on the core).
+     - ``nplus_tie_distance`` and ``wide_line_space`` in ``sense_core.toml``

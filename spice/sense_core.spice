@@ -18,16 +18,16 @@ XN1 dn INN tail VSS sg13_lv_nmos w=9.6u l=0.26u ng=8
 XN2 tail SAE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 
 * latch
-XN3 outn outp dp VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XN4 outp outn dn VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XP0 outn outp VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-XP1 outp outn VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
+XN3 outn outp dp VSS sg13_lv_nmos w=16u l=0.5u ng=8 $ 0.5u cuts the 2 nm length error, which set the offset at 0.13u; longer slows the decision and the offset rises again
+XN4 outp outn dn VSS sg13_lv_nmos w=16u l=0.5u ng=8
+XP0 outn outp VDD VDD sg13_lv_pmos w=3u l=0.26u ng=2 $ 0.26u halves the length error
+XP1 outp outn VDD VDD sg13_lv_pmos w=3u l=0.26u ng=2
 
 * reset
-XP2 outn SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XP3 outp SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XP4 dp SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XP5 dn SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XP2 outn SAE VDD VDD sg13_lv_pmos w=0.5u l=0.26u ng=1 $ 0.26u halves the length error of their turn-off under SAE
+XP3 outp SAE VDD VDD sg13_lv_pmos w=0.5u l=0.26u ng=1
+XP4 dp SAE VDD VDD sg13_lv_pmos w=0.5u l=0.26u ng=1
+XP5 dn SAE VDD VDD sg13_lv_pmos w=0.5u l=0.26u ng=1
 * The tail is reset too, or it charges through the pair to a level that depends on how long
 * ago the last strobe was, and a trim found at 100 MHz would not hold after idle.
 XP74 tail SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1

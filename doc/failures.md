@@ -83,3 +83,66 @@ Each entry is a failure met while the macro was designed, with its cause and the
 **The trim co-simulation stops at two samples.** At tt samples 3 and 5, the search deck stopped with a time step too small at 320 ns, so those runs give no trimmed offset. The cause is not found yet, and the row stands in the pending list.
 
 **The pattern post could not read its column.** signoff passes a row parameter as `0.0`, and the pattern measurement accepted only `0` to `3`, so the first pattern run measured nothing. The column is now read as a number and must be a whole address from 0 to 3; a unit test holds both forms and rejects the rest.
+
+## Sense offset by device group
+
+The untrimmed offset of the first-cut slice was split by device group. In a copy of the project, the kit's per-instance switch mm_ok was set to 0 on every slice device outside one group, and `signoff sim signoff/arksense.toml offset --corner tt --samples N -j 1` was run from the copy's root on the schematic. Sample n runs at seed n and gives four slices, so each sigma below is taken over 4N slice offsets about their mean. The colmux keeps its mismatch in every run. These runs used the single-strobe search that decided from an operating point. The 100 MHz search that replaced it gave the resized slice's first sample within 0.4 mV of the old search.
+
+A device with mm_ok = 0 is the nominal device. On a deck of one NMOS (2/0.13 um) and one PMOS (1.5/0.13 um) under mos_tt_mismatch, both drain currents matched the nominal mos_tt model to all 11 printed digits at seeds 1 to 4, while with mm_ok = 1 they moved by 1.6 to 7.3 %. A cleared device also draws no random numbers, so every later device in the netlist takes other draws at the same seed. Each row is therefore an independent sample of its group, not the full run with the other groups removed, and the rows add up only in the mean square.
+
+| Group with mismatch | Devices | Sigma (mV) | Samples | Seeds | Run |
+|---|---|---|---|---|---|
+| Every group | all 292 | 11.2 | 5 | 1 to 5 | offset, tt, schematic |
+| Input pair | XN0, XN1 | 2.47 | 5 | 1 to 5 | offset, tt, schematic |
+| Tail | XN2 | 0.09 | 3 | 1 to 3 | offset, tt, schematic |
+| Latch NMOS | XN3, XN4 | 14.5 | 5 | 1 to 5 | offset, tt, schematic |
+| Latch PMOS | XP0, XP1 | 1.97 | 5 | 1 to 5 | offset, tt, schematic |
+| Reset | XP2 to XP5, XP74 | 1.19 | 5 | 1 to 5 | offset, tt, schematic |
+| Trim fingers | the 124 devices of 0.15/0.45 um | 0.89 | 3 | 1 to 3 | offset, tt, schematic |
+| Trim switches | transmission gates and finger pull-downs | 0.32 | 3 | 1 to 3 | offset, tt, schematic |
+| Select logic | sign inverter, NAND gates and switch drivers | 0.09 | 3 | 1 to 3 | offset, tt, schematic |
+| SR latch and buffers | XP6 to XP12, XN5 to XN11 | 0.83 | 3 | 1 to 3 | offset, tt, schematic |
+| No group (colmux only) | none | 0.09 | 5 | 1 to 5 | offset, tt, schematic |
+
+The last row is the colmux and the search's resolution of 0.06 mV, and its mean of -0.01 mV shows no systematic offset. The groups add up to 14.9 mV in the mean square, against 11.2 mV for the run with every group drawn and 19.5 mV for slice 0 over 30 samples, which agree within the spread of so few samples. The latch NMOS pair carries almost all of it.
+
+**The latch NMOS was barely divided by the pair's gain.** In a strobe at tt with 5 mV at the inputs, dp and dn fell from VDD to 0.1 V in about 120 ps, and dp - dn peaked near 11 mV and fell below 1 mV again while outp and outn were still near 0.65 V. The difference reaches the latch only during that fall, so a mismatch of the latch NMOS counts almost at full weight at the input, where the plan assumed a division by 2 Vtn/Vov. A tail of 1 um in place of 3 um left every latch offset within 12 %, so the tail is no lever.
+
+**Wider latch NMOS at the minimum length.** XN3 and XN4 at 8/0.13 um raised the latch offset by 18 %. The kit's 2 nm length sigma applies once to each device line whatever its width, and it dominated the latch at L = 0.13 um, so the length, not the area, is the lever.
+
+**Latch NMOS at 1 um.** At 8/1 um, strobes close to the flip were still undecided at the read time, so the search failed in both samples. At 4/1 um the slice decided, but the latch offset was 0.62 of the first cut, more than at 0.5 um. The offset rises again above about 0.5 um, so 0.5 um is used.
+
+The latch NMOS was sized from runs with mismatch on XN3 and XN4 only, at seeds 1 and 2, where every size draws the same random numbers. The offset is the rms of the eight slice offsets against that of the first cut, and the delay is from SAE to SO at ss with 10 mV at the inputs, from the offset bench's strobe deck with the nominal models.
+
+| XN3, XN4 (um) | ng | Offset against the first cut | SAE to SO at ss (ps) |
+|---|---|---|---|
+| 2/0.13 (first cut) | 2 | 1.00 | 743 |
+| 8/0.13 | 4 | 1.18 | |
+| 4/0.26 | 2 | 0.46 | 669 |
+| 8/0.35 | 4 | 0.33 | |
+| 4/0.5 | 2 | 0.43 | 758 |
+| 8/0.5 | 4 | 0.34 | 781 |
+| 16/0.5 | 8 | 0.25 | 804 |
+| 8/0.7 | 4 | 0.38 | |
+| 4/1 | 2 | 0.62 | 1014 |
+| 8/1 | 4 | undecided | 946 |
+
+The slice now has latch NMOS of 16/0.5 um, latch PMOS of 3/0.26 um and reset devices of 0.5/0.26 um on outp, outn, dp and dn. The latch PMOS at 3/0.26 um gave 0.68 of its first-cut offset in the same kind of run. The input pair, tail, fingers and switches are unchanged.
+
+The resized slice gives an offset sigma of 4.43 mV for slice 0 over the 30 samples at tt (`signoff sim signoff/arksense.toml offset --corner tt -j 2`, schematic, with the 100 MHz search), and 4.94 mV over all 120 slices. Its noise is 0.237 mV rms at tt. Reads at tt give access times of 1.49 to 1.89 ns and splits of 86 to 149 mV. At ss the ordinary reads take 2.29 to 2.44 ns, about 70 ps more than the first cut, and the reads at codes +31 and -31 take up to 2.54 ns, so the stretch row of 2.5 ns at ss is missed by those two reads. The ss splits are 74 to 126 mV.
+
+## Sense benches at 100 MHz
+
+**Applied differences reached the inputs at half strength.** With the slice-input precharge released half a nanosecond before SAE, as in the macro, the bitlines settle through their 10 kOhm source for only that time, so 10 mV applied gave 4.55 mV at the inputs when SAE crossed VDD/2, and the offsets read twice too large. Every strobe now records the input difference at the SAE crossing, and a line fitted through the strobes of a search gives the flip in input terms (gain 0.46 to 0.49 on the schematic).
+
+**The decision moved with Newton's tolerance.** At the default relative tolerance of 1e-3, the offsets of one sample moved by up to 2 mV against a run at 1e-4, because the tolerance on nodes near 1.2 V is about a millivolt. At 1e-4 they agree with 3e-5 and with a 0.1 ns step to 0.12 mV, so every strobe session runs at 1e-4.
+
+**A tolerance changed at a pause is not applied.** Tightening the tolerance only around each decision, with ngspice's `option` command while the transient was paused, gave the offsets of a run at 1e-3 throughout. The whole session runs at 1e-4.
+
+**The trim sweep ran past its time limit.** A sweep of 63 codes with the memory search takes about 37 minutes at one corner on eight busy cores, and the default limit of 30 minutes stopped it at tt and ff. Its limit is now 110 minutes.
+
+## Drawn sense core
+
+**Every slice decided 0.** In the first drawing the trim fingers' drains joined dp and dn over long runs, which gave 73 fF on each, outp and outn differed by 1.8 fF, SA_P and SA_N by 13 fF, and SAE coupled to SA_N alone. Extracted, every slice decided 0 with more than 50 mV at its inputs. The matched nets were then mirrored about each slice's axis on their own spines, which brought dp and dn to 35.5 and 35.8 fF, outp and outn to 11.7 and 10.4 fF and SA_P and SA_N within 1.1 %, and the nominal offset at code 0 to -0.1 to -0.3 mV. Under mismatch the extracted offsets are still two to three times the schematic's, in one sample of two every slice still decides 0, and the trim range is 98 mV a side, so the macro's benches keep the schematic core until the trim array is drawn compactly about the pair.
+
+**The core's schematic held a wire estimate.** The 12 fF SAE wire estimate in sense_core is an ideal element, which LVS refuses in a drawn block. It was removed, since the drawn core carries its own wiring.
