@@ -49,11 +49,23 @@ check-generated:
 unit: all
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so the drawn core's short runs fill the cores that the
+# macro's last long runs leave idle; each log is printed once its run ends.
+CORE_JOBS ?= 2
+
 signoff: all
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  jobs=""; [ "$$name" = sense_core ] && jobs="-j $(CORE_JOBS)"; \
+	  echo "== signoff run $$config $$jobs, log in build/signoff-$$name.log"; \
+	  $(SIGNOFF) run $$config $$jobs > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/signoff-$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 test: setup check-generated unit signoff
 

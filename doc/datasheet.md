@@ -2,7 +2,7 @@
 
 Arksense is a 64-word by 4-bit synchronous single-port SRAM macro on IHP SG13G2 low-voltage devices. A read is self-timed by a replica bitline, which fires sense-enable and ends the wordline at a bitline split of about 100 mV. Four StrongARM sense amplifiers resolve the split, and each has a 6-bit sign-magnitude trim of its offset. The trim codes are found on chip by the `trim_ctrl` controller and can be programmed into fuses.
 
-Every figure here comes from a transistor-level simulation of the schematic netlists, with estimated wire loads. No block is drawn or extracted yet, so no figure comes from an extracted layout, and no figure comes from the model. Each table names the run that made it.
+Every figure of the macro here comes from a transistor-level simulation of the schematic netlists, with estimated wire loads. The sense core is drawn (`layout/sense_core.py`, picture below), and its own figures, the trim range at codes -31, 0 and +31 and the layout margins, come from the extracted core or the drawn geometry. The macro's benches do not simulate the extracted core yet, and no figure comes from the model. Each table names the run that made it.
 
 ## Pins
 
