@@ -16,7 +16,9 @@ RELEASE_NS = -0.5
 SAE_NS = 0.15
 SAE_HIGH_NS = 4.9
 PRECHARGE_NS = 5.3
-READ_NS = 2.4
+# The decision is read late in SAE's high phase, since a strobe near the flip resolves slowly;
+# the speed of a decision is the read bench's to judge.
+READ_NS = 4.5
 PAUSE_NS = 6.0
 # The transient runs on from strobe to strobe; its stop time bounds the strobes of one session.
 STROBE_LIMIT = 4000
