@@ -2,6 +2,7 @@
 """Latch-up tie distance and wide-line space margins of a drawn cell."""
 
 import argparse
+import re
 import math
 import sys
 from pathlib import Path
@@ -191,11 +192,26 @@ def space_margin(layout, cell, layer, tiers):
     return margin, ""
 
 
+def check_netlist(path, cell):
+    """The netlist must exist and define the measured cell."""
+    netlist = Path(path)
+    if not netlist.is_file():
+        raise RuleError(f"no netlist {path}")
+    if not re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\b", netlist.read_text(errors="replace")):
+        raise RuleError(f"{path} has no subcircuit {cell}")
+    print(f"layout_rules: {path} holds {cell}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", help="layout file (GDS or OASIS)")
     parser.add_argument("cell", help="top cell")
+    parser.add_argument("--netlist", help="extracted netlist of the same cell, which must hold its subcircuit")
     args = parser.parse_args(argv)
+
+    # tie the figures to the extracted netlist under judgement
+    if args.netlist is not None:
+        check_netlist(args.netlist, args.cell)
 
     print(f"layout_rules: reading {args.gds}, cell {args.cell}", flush=True)
     layout, cell = load(args.gds, args.cell)

@@ -11,6 +11,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "layout_rules.py"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import layout_rules  # noqa: E402
 
 ACTIV, PSD, NWELL, METAL1, METAL2 = (1, 0), (14, 0), (31, 0), (8, 0), (10, 0)
 
@@ -146,3 +149,20 @@ def test_layout_without_ties_fails(tmp_path):
 def test_layout_without_nplus_fails(tmp_path):
     done = run(write(tmp_path / "tie_only.gds", tie(0, 0, 1, 1) + [(METAL1, 0, 0, 1, 1)]))
     assert done.returncode != 0 and "no N+" in done.stderr
+
+
+# netlist of the measured cell
+
+def test_netlist_with_the_cell_passes(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("* extracted\n.subckt sense_core A B\n.ends\n")
+    layout_rules.check_netlist(netlist, "sense_core")
+
+
+@pytest.mark.parametrize("text", [None, "* extracted\n.subckt sense_core_slice A B\n.ends\n", ""])
+def test_netlist_without_the_cell_fails(tmp_path, text):
+    netlist = tmp_path / "core.spice"
+    if text is not None:
+        netlist.write_text(text)
+    with pytest.raises(layout_rules.RuleError):
+        layout_rules.check_netlist(netlist, "sense_core")
