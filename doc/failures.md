@@ -129,7 +129,9 @@ The latch NMOS was sized from runs with mismatch on XN3 and XN4 only, at seeds 1
 
 The slice now has latch NMOS of 16/0.5 um, latch PMOS of 3/0.26 um and reset devices of 0.5/0.26 um on outp, outn, dp and dn. The latch PMOS at 3/0.26 um gave 0.68 of its first-cut offset in the same kind of run. The input pair, tail, fingers and switches are unchanged.
 
-The resized slice gives an offset sigma of 4.43 mV for slice 0 over the 30 samples at tt (`signoff sim signoff/arksense.toml offset --corner tt -j 2`, schematic, with the 100 MHz search), and 4.94 mV over all 120 slices. Its noise is 0.237 mV rms at tt. Reads at tt give access times of 1.49 to 1.89 ns and splits of 86 to 149 mV. At ss the ordinary reads take 2.29 to 2.44 ns, about 70 ps more than the first cut, and the reads at codes +31 and -31 take up to 2.54 ns, so the stretch row of 2.5 ns at ss is missed by those two reads. The ss splits are 74 to 126 mV.
+The resized slice gives an offset sigma of 4.43 mV for slice 0 over the 30 samples at tt (`signoff sim signoff/arksense.toml offset --corner tt -j 2`, schematic, with the 100 MHz search), and 4.94 mV over all 120 slices. Its noise is 0.237 mV rms at tt. Reads at tt give access times of 1.49 to 1.89 ns and splits of 86 to 149 mV. The ss splits are 74 to 126 mV.
+
+**Slower reads at ss.** The resized slice takes 2.29 to 2.54 ns at ss (`signoff sim signoff/arksense.toml read --corner ss`), where the first-cut sizes give 2.17 to 2.36 ns in the same bench. The longer latch decides later at ss, by about 120 ps on the reads at code 0 and 185 ps on the reads at codes +31 and -31, and those two reads miss the stretch row of 2.5 ns at ss. The access limit of 3.5 ns holds. A strobe deck at ss showed that wider set and clr inverters (XP6, XN5, XP7, XN6 at 1.2/0.8 um) win back about 55 ps, but they load outp and outn, so the offset run would have to be repeated. This is open.
 
 ## Sense benches at 100 MHz
 
@@ -146,3 +148,5 @@ The resized slice gives an offset sigma of 4.43 mV for slice 0 over the 30 sampl
 **Every slice decided 0.** In the first drawing the trim fingers' drains joined dp and dn over long runs, which gave 73 fF on each, outp and outn differed by 1.8 fF, SA_P and SA_N by 13 fF, and SAE coupled to SA_N alone. Extracted, every slice decided 0 with more than 50 mV at its inputs. The matched nets were then mirrored about each slice's axis on their own spines, which brought dp and dn to 35.5 and 35.8 fF, outp and outn to 11.7 and 10.4 fF and SA_P and SA_N within 1.1 %, and the nominal offset at code 0 to -0.1 to -0.3 mV. Under mismatch the extracted offsets are still two to three times the schematic's, in one sample of two every slice still decides 0, and the trim range is 98 mV a side, so the macro's benches keep the schematic core until the trim array is drawn compactly about the pair.
 
 **The core's schematic held a wire estimate.** The 12 fF SAE wire estimate in sense_core is an ideal element, which LVS refuses in a drawn block. It was removed, since the drawn core carries its own wiring.
+
+**Larger trim step at tt.** With the resized latch, the trim sweep at tt (`signoff sim signoff/arksense.toml trim --corner tt`) gave steps of 1.92 to 2.63 mV (mean 2.33 mV, 6 of 59 above 2.5 mV) and -72.2 mV at code -31, where the first cut gave 1.71 to 2.13 mV and 60.6 mV. The pair, tail and fingers are unchanged, so the later decision of the longer latch is the likely cause, since the step follows the pair's overdrive when the latch takes over. The run stopped at the bench's time-out of 30 minutes after code +28, before its end searches and memory strobes, so these figures come from its sweep log and the row is not measured. The range gains margin at ss, but the step window, already missed at ss and ff, is now also missed at tt.
