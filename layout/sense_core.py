@@ -359,9 +359,9 @@ def build_slice(layout, kit, circuit, index):
     tail = take("XN2")[0]
     latch_n = take("XN3", "XN4")
     latch_p = take("XP0", "XP1")
-    reset = take("XP4", "XP2", "XP74", "XP3", "XP5")
-    output_n = take("XN5", "XN9", "XN10", "XN11", "XN8", "XN7", "XN6")
-    output_p = take("XP6", "XP10", "XP11", "XP12", "XP9", "XP8", "XP7")
+    reset = take("XP4", "XP2", "XP75", "XP74", "XP76", "XP3", "XP5")
+    output_n = take("XN5", "XN217", "XN218", "XN9", "XN10", "XN11", "XN8", "XN7", "XN220", "XN219", "XN6")
+    output_p = take("XP6", "XP77", "XP78", "XP10", "XP11", "XP12", "XP9", "XP8", "XP80", "XP79", "XP7")
     trims = [d for name, d in devices.items() if d["d"] in ("dp", "dn") and d["s"] == "tail" and d["g"] not in ("INP", "INN")]
     used.update(d["name"] for d in trims)
     strip = [d for name, d in devices.items() if name not in used]

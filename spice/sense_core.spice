@@ -20,8 +20,8 @@ XN2 tail SAE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 * latch
 XN3 outn outp dp VSS sg13_lv_nmos w=16u l=0.5u ng=8 $ 0.5u cuts the 2 nm length error, which set the offset at 0.13u; longer slows the decision and the offset rises again
 XN4 outp outn dn VSS sg13_lv_nmos w=16u l=0.5u ng=8
-XP0 outn outp VDD VDD sg13_lv_pmos w=3u l=0.26u ng=2 $ 0.26u halves the length error
-XP1 outp outn VDD VDD sg13_lv_pmos w=3u l=0.26u ng=2
+XP0 outn outp VDD VDD sg13_lv_pmos w=6u l=0.26u ng=4 $ 0.26u halves the length error; 6u holds the outputs' common dip near 0.45 V at ss 100 C, where 3u let them regenerate from 0.40 V in 1.2 ns
+XP1 outp outn VDD VDD sg13_lv_pmos w=6u l=0.26u ng=4
 
 * reset
 XP2 outn SAE VDD VDD sg13_lv_pmos w=0.5u l=0.26u ng=1 $ 0.26u halves the length error of their turn-off under SAE
@@ -31,12 +31,27 @@ XP5 dn SAE VDD VDD sg13_lv_pmos w=0.5u l=0.26u ng=1
 * The tail is reset too, or it charges through the pair to a level that depends on how long
 * ago the last strobe was, and a trim found at 100 MHz would not hold after idle.
 XP74 tail SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+* Equalizers: the reset devices alone left outp and outn 4 to 14 mV apart 2 ns after a
+* decision, which the next strobe took as an offset toward the last decision.
+XP75 outp SAE outn VDD sg13_lv_pmos w=1u l=0.26u ng=1 $ shorts outp to outn in reset; its charge at turn-off goes to both sides
+XP76 dp SAE dn VDD sg13_lv_pmos w=1u l=0.26u ng=1 $ the same for dp and dn, whose reset the trim fingers load unequally at +-31
 
 * output buffers, equal latch loads in either SR state
-XP6 set outn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN5 set outn VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-XP7 clr outp VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN6 clr outp VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XP6 seti outn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ threshold near VDD/2, above the 0.44 V to which both outputs dip
+XN5 seti outn VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XP7 clri outp VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN6 clri outp VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+
+* set = outp high and outn low, clr the reverse. Both outputs dip together to about 0.45 V before
+* the latch regenerates, which took two plain inverters high at once and pulsed SO.
+XP77 ns1 outn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ NOR2 series pull-up, twice the inverter's PMOS in effect halved
+XP78 set clri ns1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN217 set outn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drives only the SR latch's two gates
+XN218 set clri VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP79 nc1 outp VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XP80 clr seti nc1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN219 clr outp VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN220 clr seti VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * SR latch
 XP8 nq clr VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1

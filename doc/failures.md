@@ -133,6 +133,11 @@ The resized slice gives an offset sigma of 4.43 mV for slice 0 over the 30 sampl
 
 **Slower reads at ss.** The resized slice takes 2.29 to 2.54 ns at ss (`signoff sim signoff/arksense.toml read --corner ss`), where the first-cut sizes give 2.17 to 2.36 ns in the same bench. The longer latch decides later at ss, by about 120 ps on the reads at code 0 and 185 ps on the reads at codes +31 and -31, and those two reads miss the stretch row of 2.5 ns at ss. The access limit of 3.5 ns holds. A strobe deck at ss showed that wider set and clr inverters (XP6, XN5, XP7, XN6 at 1.2/0.8 um) win back about 55 ps, but they load outp and outn, so the offset run would have to be repeated. This is open.
 
+**Reads failed at ff after the resize.** The read bench at ff (`signoff sim signoff/arksense.toml read --corner ff`, schematic) gave one read of code 0 with no clean edge on Q (access 99 ns), and the block deck `benches/blocks/sense_strobe.sp` wrong decisions at tt and ff. Two faults, read from the strobe deck's waveforms of slice 0:
+
+- Memory. The reset devices of 0.5/0.26 um charge the 16/0.5 um latch gates in about 3 ns, so 2 ns after a decision outp and outn were still 4 to 14 mV apart, toward the last decision, and a strobe of -2.5 mV after a 1 decided 1 again. PMOS equalizers between outp and outn and between dp and dn, on while SAE is low, leave less than 0.01 mV between them at the next strobe, and the deck decides every strobe right at tt, ss and ff.
+- A pulse on SO. Both latch outputs dip together to 0.44 to 0.56 V before the latch regenerates, below the set and clr inverters' threshold, so set and clr were high at once for about 0.2 ns. The SR latch then resolved correctly, but SO went high in that time, and a read of 0 after a 0 gave a pulse on Q. The strobe deck toggles SO on every strobe, which hides such a pulse; the read bench found it. set and clr now come from NOR2 gates that need one output high and the other low, and in the strobe deck the lower of set and clr stays under 0.18 V at tt, ss and ff. SAE to SO grew by about 0.1 ns at tt.
+
 ## Sense benches at 100 MHz
 
 **Applied differences reached the inputs at half strength.** With the slice-input precharge released half a nanosecond before SAE, as in the macro, the bitlines settle through their 10 kOhm source for only that time, so 10 mV applied gave 4.55 mV at the inputs when SAE crossed VDD/2, and the offsets read twice too large. Every strobe now records the input difference at the SAE crossing, and a line fitted through the strobes of a search gives the flip in input terms (gain 0.46 to 0.49 on the schematic).

@@ -16,7 +16,7 @@ SAE = detector AND CKT AND (NOT WEL OR TRIM_EN). WLOFF is a NOR latch set by SAE
 
 ## Column mux and sense amplifiers
 
-The precharge and equalize of each slice's inputs is driven by its own control output SPCH_N = CKI OR DWL, which is released at every access, trim strobes included. A trim strobe then floats the slice inputs before SAE as a read does, with both held at the precharge level through the mux by the array precharge, and no precharge device turns off under the decision. Each trim half unit is a 0.15/0.45 um finger whose gate is switched by a transmission gate to its input or pulled to ground. The tail node of each slice is reset to VDD while SAE is low, so the offset does not depend on the time since the last strobe.
+The precharge and equalize of each slice's inputs is driven by its own control output SPCH_N = CKI OR DWL, which is released at every access, trim strobes included. A trim strobe then floats the slice inputs before SAE as a read does, with both held at the precharge level through the mux by the array precharge, and no precharge device turns off under the decision. Each trim half unit is a 0.15/0.45 um finger whose gate is switched by a transmission gate to its input or pulled to ground. The tail node of each slice is reset to VDD while SAE is low, so the offset does not depend on the time since the last strobe. Two PMOS equalizers, between outp and outn and between dp and dn, are on while SAE is low, so a strobe does not remember the last decision. The SR latch is set by NOR(outn, NOT outp) and cleared by NOR(outp, NOT outn), so the dip of both latch outputs before they regenerate cannot set and clear it at once.
 
 ## Cell
 
@@ -24,4 +24,4 @@ Pull-down 0.30/0.13 um, pull-up 0.15/0.30 um, access 0.15/0.70 um. The long acce
 
 ## Benches
 
-Every input of the read and pattern benches changes 0.3 ns after the rising edge. The read bench ends with four trim strobes of the macro at codes +31 and -31 with CE low and WE high, the first after a write on whose falling edge TRIM_EN rises, and reads that word back afterwards at code 0. Four reads at trim codes +20 and -20 check the split and access with one side of every slice loaded more than the other. An address bench writes each row's number to column address 0 and reads it back.
+Every input of the read and pattern benches changes 0.3 ns after the rising edge. The read bench ends with four trim strobes of the macro at codes +31 and -31 with CE low and WE high, the first after a write on whose falling edge TRIM_EN rises, and reads that word back afterwards at code 0. Four reads at trim codes +31 and -31 check the split and access with one side of every slice loaded more than the other. An address bench writes each row's number to column address 0 and reads it back.
