@@ -137,6 +137,7 @@ The resized slice gives an offset sigma of 4.43 mV for slice 0 over the 30 sampl
 
 - Memory. The reset devices of 0.5/0.26 um charge the 16/0.5 um latch gates in about 3 ns, so 2 ns after a decision outp and outn were still 4 to 14 mV apart, toward the last decision, and a strobe of -2.5 mV after a 1 decided 1 again. PMOS equalizers between outp and outn and between dp and dn, on while SAE is low, leave less than 0.01 mV between them at the next strobe, and the deck decides every strobe right at tt, ss and ff.
 - A pulse on SO. Both latch outputs dip together to 0.44 to 0.56 V before the latch regenerates, below the set and clr inverters' threshold, so set and clr were high at once for about 0.2 ns. The SR latch then resolved correctly, but SO went high in that time, and a read of 0 after a 0 gave a pulse on Q. The strobe deck toggles SO on every strobe, which hides such a pulse; the read bench found it. set and clr now come from NOR2 gates that need one output high and the other low, and in the strobe deck the lower of set and clr stays under 0.18 V at tt, ss and ff. SAE to SO grew by about 0.1 ns at tt.
+- A slow decision at ss 100 C. With latch PMOS of 3/0.26 um both outputs sank to 0.40 V at ss 100 C (`make crossings`), where neither latch device has much gain, and the slice took 1.2 ns from SAE to a decision; SO came too late for the deck's sample on four strobes. Latch PMOS of 6/0.26 um hold the dip near 0.45 V and decide in 1.06 ns there, 0.69 ns at tt. The offset over four samples at tt stayed within 0.1 to 0.3 mV of the 3 um slice's (`signoff sim signoff/arksense.toml offset --corner tt --samples 4`, schematic), and the trim range of the schematic core at ss is 44.0 mV a side (`signoff sim signoff/sense_core.toml trim_ends --corner ss --schematic`).
 
 ## Sense benches at 100 MHz
 
