@@ -180,8 +180,10 @@ schematic simulation.
    * - F5
      - The split at codes +20 and -20 spans 77 to 108 mV at ss, and codes +31 and -31 were not read.
      - Serious
-     - The read bench reads at codes +31 and -31 as well as 0.
-     - ``bitline_split`` (72 to 121 mV at ss on the schematic)
+     - The read bench reads at codes +31 and -31 as well as 0. At ff the split reaches 190 mV at one of
+       them, and load twins that held it turned the trim round at ss (doc/attempts, bitline_split 1 to 3);
+       the row is pending.
+     - ``bitline_split`` at codes 0 and +-31, every corner; ``input_load`` in ``sense_core.toml``
    * - F6
      - The gate-switched trim step follows the pair's overdrive, 1.06 to 2.75 mV over the corners.
      - Serious
@@ -202,9 +204,12 @@ schematic simulation.
    * - F9
      - Extraction loads the sensed input and not the replica, which takes the ss split below 60 mV.
      - Serious
-     - Not fixed: the drawn core is judged in its own configuration only, and the load twins and the
-       replica's copy of a slice input are not built. Listed as ``input_load`` and ``core_extracted_in_macro``.
-     - ``bitline_split`` at codes 0 and +-31 on the schematic
+     - Not fixed: the drawn core is judged in its own configuration only. Its input load is measured over
+       the code (100 to 483 fF at tt on the drawn core, 41 to 113 fF on the schematic); load twins were
+       tried and put back, and the replica's copy of a slice input is not built. Listed as
+       ``sense_core:spec:input_load``, ``replica_input_copy`` and ``core_extracted_in_macro``.
+     - ``input_load`` in ``sense_core.toml`` (drawn core, tt, ss and ff); ``bitline_split`` at codes 0 and
+       +-31 on the schematic
    * - F10
      - A model with one sensed capacitance misses coded reads by 13 to 20 %.
      - Minor

@@ -44,9 +44,11 @@ log=$out/$name.log
 
 # rewrite corner lines
 # The copy sits two folders below the root, as the decks do, so their relative includes still resolve.
+# A deck that signoff also runs has no .temp line of its own (signoff sets the temperature), so
+# the temperature goes in under the supply line.
 for pattern in '^\.lib cornerMOSlv\.lib mos_' '^\.param vdd=' '^\.temp '; do
     count=$(grep -c "$pattern" "$deck" || true)
-    if [ "$count" != 1 ]; then
+    if [ "$count" != 1 ] && ! { [ "$pattern" = '^\.temp ' ] && [ "$count" = 0 ]; }; then
         echo "run_block: $deck has $count lines matching '$pattern', needs exactly 1" >&2
         exit 1
     fi
@@ -55,6 +57,7 @@ sed -e "s/^\.lib cornerMOSlv\.lib mos_[a-z_]*/.lib cornerMOSlv.lib $section/" \
     -e "s/^\.param vdd=.*/.param vdd=$vdd/" \
     -e "s/^\.temp .*/.temp $temp/" \
     "$deck" > "$copy"
+grep -q '^\.temp ' "$copy" || sed -i "/^\.param vdd=/a .temp $temp" "$copy"
 
 # set the passive corners
 # A deck that uses no kit resistor or capacitor has no cornerRES or cornerCAP line, so both

@@ -73,3 +73,18 @@ def test_passive_corners_added_to_a_deck_without_them():
 
 def test_two_passive_corner_lines_fail():
     assert run_block(CASES / "block_passives_twice.sp", "tt_bcs").returncode != 0
+
+
+def test_a_deck_without_a_temperature_gets_the_corners():
+    done = run_block(CASES / "block_rc_notemp.sp", "ss")
+    assert figures(done)["tau_ns"] == pytest.approx(1.0, rel=0.02)
+    copy = (ROOT / "build" / "blocks" / "block_rc_notemp_ss.sp").read_text()
+    assert copy.count(".temp ") == 1 and ".temp -20" in copy
+    assert "TEMP = -20" in (ROOT / "build" / "blocks" / "block_rc_notemp_ss.log").read_text()
+
+
+def test_a_deck_with_two_temperatures_fails(tmp_path):
+    deck = tmp_path / "twice.sp"
+    deck.write_text((CASES / "block_rc.sp").read_text().replace(".temp 27", ".temp 27\n.temp 50"))
+    assert ".temp 50" in deck.read_text()
+    assert run_block(deck, "tt").returncode != 0

@@ -4,7 +4,6 @@ Arksense sense core: strobes at codes 0, +31 and -31 with a small input differen
 .include ../../spice/colmux.spice
 .include ../../spice/sense_core.spice
 .param vdd=1.20
-.temp 27
 .param half_mv=2.5
 .options method=gear reltol=1e-4
 
@@ -105,6 +104,9 @@ while k le 6
   meas tran tsae when v(sae)=$&half rise=$&k
   meas tran latch0_k trig v(sae) val=$&half rise=$&k targ latch0 val=$&half rise=$&k
   meas tran latch3_k trig v(sae) val=$&half rise=$&k targ latch3 val=$&half rise=$&k
+  * a wrong decision leaves SO where it was, so its edge may be missing: the time then stays 0
+  let so0_t = 0
+  let so3_t = 0
   meas tran so0_t trig v(sae) val=$&half rise=$&k targ v(so0) val=$&half cross=$&k
   meas tran so3_t trig v(sae) val=$&half rise=$&k targ v(so3) val=$&half cross=$&k
   meas tran inp_k find v(sa_p0) at=$&tsae

@@ -149,6 +149,8 @@ The resized slice gives an offset sigma of 4.43 mV for slice 0 over the 30 sampl
 
 **The trim sweep ran past its time limit.** A sweep of 63 codes with the memory search takes about 37 minutes at one corner on eight busy cores, and the default limit of 30 minutes stopped it at tt and ff. Its limit is now 110 minutes.
 
+**Load twins turned the trim round.** To hold each input's load over the code, each trim half got a twin of its gate area that a switch puts on the input the half leaves (doc/attempts, bitline_split 1 to 3). With the twins' channels on the tail, the split stopped moving with the code but fell by about 30 % under the added switches, and the reads at codes +31 and -31 followed the trim's sign at ss. With the channels at VDD and the halves' NMOS switches removed, the split at ff held 105 to 110 mV at every code, but the trim range on the schematic core went to -18.4, -3.6 and 17.5 mV at ss, tt and ff, and every trim strobe at ss decided against its code. The gate-switched trim depends on the tail's fall coupling into the inputs unequally, so an input load that is the same at every code takes part of the trim away. The slice was put back; a trim whose coupling does not follow the code is a change of the trim (see trim_step).
+
 ## Drawn sense core
 
 **Every slice decided 0.** In the first drawing the trim fingers' drains joined dp and dn over long runs, which gave 73 fF on each, outp and outn differed by 1.8 fF, SA_P and SA_N by 13 fF, and SAE coupled to SA_N alone. Extracted, every slice decided 0 with more than 50 mV at its inputs. The matched nets were then mirrored about each slice's axis on their own spines, which brought dp and dn to 35.5 and 35.8 fF, outp and outn to 11.7 and 10.4 fF and SA_P and SA_N within 1.1 %, and the nominal offset at code 0 to -0.1 to -0.3 mV. Under mismatch the extracted offsets are still two to three times the schematic's, in one sample of two every slice still decides 0, and the trim range is 98 mV a side, so the macro's benches keep the schematic core until the trim array is drawn compactly about the pair.
@@ -156,3 +158,5 @@ The resized slice gives an offset sigma of 4.43 mV for slice 0 over the 30 sampl
 **The core's schematic held a wire estimate.** The 12 fF SAE wire estimate in sense_core is an ideal element, which LVS refuses in a drawn block. It was removed, since the drawn core carries its own wiring.
 
 **Larger trim step at tt.** With the resized latch, the trim sweep at tt (`signoff sim signoff/arksense.toml trim --corner tt`) gave steps of 1.92 to 2.63 mV (mean 2.33 mV, 6 of 59 above 2.5 mV) and -72.2 mV at code -31, where the first cut gave 1.71 to 2.13 mV and 60.6 mV. The pair, tail and fingers are unchanged, so the later decision of the longer latch is the likely cause, since the step follows the pair's overdrive when the latch takes over. The run stopped at the bench's time-out of 30 minutes after code +28, before its end searches and memory strobes, so these figures come from its sweep log and the row is not measured. The range gains margin at ss, but the step window, already missed at ss and ff, is now also missed at tt.
+
+**The drawn trim gates load the inputs by hundreds of femtofarads.** The input_load bench (small signal at 10 MHz, slices in reset, `signoff sim signoff/sense_core.toml input_load --corner tt`) gives 347 to 483 fF on an input that carries trim halves and 100 fF on one that carries none on the drawn core, against 41 to 113 fF on the schematic. Each half's gate net runs from its switch in the strip at the slice's edge to fingers in all four quadrants of the trim array, and in slice 0 those nets carry 48 to 79 fF of wiring each (SA_P0 itself 62 fF), all of it on the input while the half is on. The trim array and its switches must sit together about the pair before the macro can take the drawn core.

@@ -25,3 +25,5 @@ Pull-down 0.30/0.13 um, pull-up 0.15/0.30 um, access 0.15/0.70 um. The long acce
 ## Benches
 
 Every input of the read and pattern benches changes 0.3 ns after the rising edge. The read bench ends with four trim strobes of the macro at codes +31 and -31 with CE low and WE high, the first after a write on whose falling edge TRIM_EN rises, and reads that word back afterwards at code 0. Four reads at trim codes +31 and -31 check the split and access with one side of every slice loaded more than the other. An address bench writes each row's number to column address 0 and reads it back.
+
+Two benches of the project's own stand beside the plan's. `strobe` in the macro's configuration runs the block deck `benches/blocks/sense_strobe.sp` (six strobes of the mux and sense core at codes 0, +31 and -31 with 5 mV across the bitlines) at every corner, with the row strobe_decisions; it is the short bench that the planted sizing slip must fail. `input_load` in the core's configuration measures each input's load at codes 0, +31 and -31 with a small signal, slices in reset, on the drawn core, with the row input_load (spread at most 5 %), the plan's "constant over the code within 5 %".
