@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import macro_measure  # noqa: E402
 
-OFFSETS = re.compile(r"(?m)^codes \[([-\d, ]+)\]: \d+ strobes, offsets ([-\d. ]+) mV$")
+# the sweep lines of benches/sense_offset.py; lines of a code "after a 1" or "after a 0" are memory strobes, not the sweep
+OFFSETS = re.compile(r"(?m)^codes \[([-\d, ]+)\]: \d+ strobes, input gains [\d. ]+, offsets ([-\d. ]+) mV$")
 
 
 class PlotError(Exception):

@@ -25,33 +25,56 @@ Arksense is a 64-word by 4-bit (16 x 16 bit) synchronous single-port SRAM hard m
 
 ## Results
 
-The table below is the one that `signoff run signoff/arksense.toml` writes (`build/signoff/arksense/spec/table.md`), from the whole CI run recorded in `doc/signoff_run.md` (commit 220a897, 2026-12-24). Every figure comes from transistor-level simulation of the schematic netlists with estimated wire loads. The sense core is not drawn yet, so no figure comes from an extracted layout, and the model is not built, so none comes from the model. Rows that are not met stand in `signoff/pending` with their reasons, and `doc/attempts/` records the attempts on them.
+The tables below are the ones that `signoff run` writes (`build/signoff/arksense/spec/table.md` and `build/signoff/sense_core/spec/table.md`), from the whole CI run recorded in `doc/signoff_run.md` (commit dd08eeb, 2026-12-24). Rows that are not met stand in `signoff/pending` with their reasons, and `doc/attempts/` records the attempts on them.
+
+The macro's rows come from transistor-level simulation of the schematic netlists with estimated wire loads, the sense core included: the core is drawn and extracted, but the macro's benches do not take its extracted netlist yet (`signoff/pending`, core_extracted_in_macro), so a row whose name says "extracted" or "with the extracted sense core" was measured on the schematic core, as its status says. No figure comes from the model, which is not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse, every row, bit errors at typical (whole macro on transistors) | at most 0 | 0 |  | tt column=0 | 0 | 0 | met on the schematic |
 | Checkerboard and inverse, every row, bit errors at every corner (whole macro on transistors) | at most 0 | 0 |  | tt column=0 | 0 | 0 | met on the schematic |
-| Access time, clock edge to valid data, with the extracted sense core | at most 3.5 | 2.3713 | ns | ss | 1.1375 | 2.3713 | met on the schematic |
-| Bitline split at sense-enable, on transistors | at least 60, at most 180 | 76.94 | mV | ss | 76.94 | 152.15 | met on the schematic |
-| Average power in continuous reads at 100 MHz, with the extracted sense core | at most 0.3 | 0.22186 | mW | tt | 0.22186 | 0.22186 | met on the schematic |
-| Trim range on each side of zero, extracted | at least 40 | 40.984 | mV | ss | 40.984 | 78.564 | met on the schematic |
-| Trim step between adjacent codes, extracted | at least 1.3, at most 2.5 | 2.7518 | mV | ff | 1.0567 | 2.7518 | missed on the schematic |
-| Sense offset magnitude after trim, with the code found by the controller at that corner, extracted, fixed-seed mismatch | at most 3 |  | mV |  |  |  | not measured |
-| Input-referred noise of the integration phase, extracted, estimated from .noise | at most 1 | 0.24643 | mV rms | tt | 0.24643 | 0.24643 | met on the schematic |
+| Access time, clock edge to valid data, with the extracted sense core | at most 3.5 | 2.6547 | ns | ss | 1.2851 | 2.6547 | met on the schematic |
+| Bitline split at sense-enable, on transistors | at least 60, at most 180 | 190.33 | mV | ff | 78.213 | 190.33 | missed on the schematic |
+| Average power in continuous reads at 100 MHz, with the extracted sense core | at most 0.3 | 0.29899 | mW | tt | 0.29899 | 0.29899 | met on the schematic |
+| Trim range on each side of zero, extracted | at least 40 | 43.999 | mV | ss | 43.999 | 100.19 | met on the schematic |
+| Trim step between adjacent codes, extracted | at least 1.3, at most 2.5 | 3.4375 | mV | ff | 1.1212 | 3.4375 | missed on the schematic |
+| Sense offset magnitude after trim, with the code found by the controller at that corner, extracted, fixed-seed mismatch | at most 3 | 2.5885 | mV | ff sample 3 | 0.0907 | 2.5885 | met on the schematic |
+| Input-referred noise of the integration phase, extracted, estimated from .noise | at most 1 | 0.21722 | mV rms | tt | 0.21722 | 0.21722 | met on the schematic |
 | Model against transistors: bitline split at sense-enable | at most 12 |  | % |  |  |  | not measured |
 | Self-checking cocotb bench of the trim controller around the model: failures | at most 0 |  |  |  |  |  | not measured |
 | Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Trim controller through the sg13g2_stdcell OpenROAD flow at 100 MHz: routing violations | at most 0 |  |  |  |  |  | not measured |
 | Setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Untrimmed offset sigma over the mismatch run, extracted | at most 6 | 19.47 | mV | tt, sigma of 30 samples | 19.47 | 19.47 | missed on the schematic (stretch) |
-| Access time at the slow corner | at most 2.5 | 2.3713 | ns | ss | 2.2089 | 2.3713 | met on the schematic (stretch) |
+| Untrimmed offset sigma over the mismatch run, extracted | at most 6 | 3.336 | mV | tt, sigma of 30 samples | 3.336 | 3.336 | met on the schematic (stretch) |
+| Access time at the slow corner | at most 2.5 | 2.6547 | ns | ss | 2.445 | 2.6547 | missed on the schematic (stretch) |
 | Each row's number written to column address 0 and read back: bit errors, whole macro on transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Trim strobes of the macro at codes +31 and -31 with CE low and WE high: strobes whose Q is wrong or whose wordline rises | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Write cycles of the read bench in which Q does not hold the last read | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Cycles of the read bench with a wordline above 0.1 VDD while PCH_N is below VDD/2 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Offset after a decided 1 less the offset after a decided 0, at code 0 with 100 MHz strobes, in trim steps, extracted | at most 0.3 | 0.0208 |  | tt | 0.0014 | 0.0208 | met on the schematic |
+| Six strobes of the mux and sense core at codes 0, +31 and -31 with 5 mV across the bitlines: wrong decisions of any slice | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The datasheet, `doc/datasheet.md`, gives the pins, the operation and the trim procedure. `doc/design_review.rst` holds the findings of the plan's reviews with the bench that covers each, `doc/plan_changes.md` the ways the built design departs from the plan, and `doc/failures.md` the design failures met on the way.
+The drawn core's own rows (`signoff/sense_core.toml`): the core's DRC, LVS and extraction pass in signoff; input_load runs on the extracted core; the two layout rows are measured on its drawing by `scripts/layout_rules.py`; trim_range is not measured, because the colmux has no layout, and its stand-in on the extracted core with the colmux as a schematic gave no value at ff (`signoff/pending`).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Trim range on each side of zero on the drawn core, codes -31, 0 and +31 | at least 40 |  | mV |  |  |  | not measured |
+| Spread of each slice input's load over codes 0, +31 and -31, in reset, drawn core | at most 5 | 386.89 | % | ff | 383.26 | 386.89 | missed |
+| Largest distance from any point of an N+ area outside NWell to the nearest substrate tie (LU.b), drawn core | at most 20 | 10.045 | um | tt | 10.045 | 10.045 | met |
+| Smallest space beside a wide line minus the space the rule requires, Metal1 to Metal5 and TopMetal2, drawn core | at least 0 | 0.16 | um | tt | 0.16 | 0.16 | met |
+
+The strobe bench (`benches/blocks/sense_strobe.sp`) strobes the colmux and sense core at codes 0, +31 and -31 with 5 mV across the bitlines, and the input-load bench (`benches/input_load.sp`) measures each slice input's capacitance at 10 MHz in reset over codes 0, +31 and -31.
+
+### Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug. In the same CI run:
+
+| Fault | Patch | Caught by | Result |
+|---|---|---|---|
+| fault_layout_finger | `tests/faults/layout_finger.patch`: one input finger of a slice wired to the other input in the layout script | LVS of the drawn core | caught |
+| fault_slice_sizing | `tests/faults/slice_sizing.patch`: a slice's INN device 0.96 um wide instead of 9.6 um | strobe_decisions, 4 wrong decisions at tt, ss and ff | caught |
+| fault_replica_count | `tests/faults/replica_count.patch`: two of the replica's three pull-down cells idle | bitline_split, 208 to 559 mV, every value outside | refused by signoff while bitline_split misses without the fault; listed in `signoff/pending` |
 
 ## Using it
 
@@ -82,17 +105,22 @@ Two commands do all set-up on a fresh machine:
 
 ## Run time
 
-Each bench runs one ngspice thread. The times below are the mean wall time of one run at tt in the CI run of `doc/signoff_run.md`, with eight runs sharing eight cores, so they are close to CPU time.
+Each bench run is one ngspice thread in a folder of its own. The times below are the wall time of one run (from its first file written to its last) in the CI run of `doc/signoff_run.md`, with the two configurations sharing eight cores at a load of about eight, so they are close to CPU time. All runs are on the schematic netlists except those of `sense_core.toml`, which simulate the extracted core.
 
-| Bench | Runs in CI | Time of one run at tt |
-|---|---|---|
-| pattern | 12 (4 column addresses x 3 corners) | 15.5 min |
-| trim | 3 | 26 min |
-| read | 3 | 12.7 min |
-| address | 1 | 8.0 min |
-| trim_search | 15 (5 samples x 3 corners) | 4.6 min |
-| offset | 30 (samples at tt) | 1.9 min |
-| power | 1 | 3.5 min |
-| noise | 1 | 0.3 min |
+| Bench | Runs in CI | tt (min) | ff (min) | ss (min) | Run-minutes, all corners |
+|---|---|---|---|---|---|
+| pattern | 12 (4 column addresses x 3 corners) | 17.7 | 16.8 | 18.1 | 211 |
+| trim_search | 15 (5 samples x 3 corners) | 9.3 | 10.3 | 10.1 | 149 |
+| trim | 3 | 40.8 | 39.0 | 37.9 | 118 |
+| offset | 30 (samples at tt) | 2.0 | | | 59 |
+| read | 3 | 13.4 | 12.2 | 14.4 | 40 |
+| address | 1 | 8.8 | | | 9 |
+| strobe | 3 | 1.5 | 1.4 | 1.4 | 4 |
+| power | 1 | 3.9 | | | 4 |
+| noise | 1 | 0.5 | | | 0.5 |
+| sense_core: trim_ends (extracted core) | 3 | 10.2 | 1.3 (stopped without a value) | 10.5 | 22 |
+| sense_core: input_load (extracted core) | 3 | 0.5 | 0.5 | 0.6 | 1.5 |
+| faults: read with fault_replica_count | 3 | 12.4 | 11.2 | 13.9 | 37 |
+| faults: strobe with fault_slice_sizing | 3 | 1.3 | 1.3 | 1.4 | 4 |
 
-The whole CI run, from a clean clone with an empty HOME, took 65 minutes (3,921 s) on eight cores. This misses the specification's aim of 30 minutes and the plan's 45, because the sense core has about 1,160 devices where the plan counted 400, and the trim sweep alone takes 26 minutes at one corner.
+The whole CI run, from a clean clone with an empty HOME on eight cores, took 5,744 s (96 minutes) of wall time and 634 CPU-minutes (user and system time of `.ci/run`). This misses the plan's CPU budget, an aim of 240 and at most 320 CPU-minutes, by about two times; `signoff/pending` (cpu_budget) and `doc/attempts/` hold the reason and the three attempts. 634 CPU-minutes need at least six busy cores to finish within CI's 120 minutes, so on a machine with fewer cores CI would run past its limit; this is the plan's reason for the budget.

@@ -2,7 +2,7 @@
 
 Arksense is a 64-word by 4-bit synchronous single-port SRAM macro on IHP SG13G2 low-voltage devices. A read is self-timed by a replica bitline, which fires sense-enable and ends the wordline at a bitline split of about 100 mV. Four StrongARM sense amplifiers resolve the split, and each has a 6-bit sign-magnitude trim of its offset. The trim codes are found on chip by the `trim_ctrl` controller and can be programmed into fuses.
 
-Every figure of the macro here comes from a transistor-level simulation of the schematic netlists, with estimated wire loads. The sense core is drawn (`layout/sense_core.py`, picture below), and its own figures, the trim range at codes -31, 0 and +31 and the layout margins, come from the extracted core or the drawn geometry. The macro's benches do not simulate the extracted core yet, and no figure comes from the model. Each table names the run that made it.
+Every figure of the macro here comes from a transistor-level simulation of the schematic netlists, with estimated wire loads, the sense core included. The sense core is drawn (`layout/sense_core.py`, picture below) and extracted, and the figures marked "drawn core" come from its extracted netlist or its drawn geometry. The macro's benches do not simulate the extracted core yet, and no figure comes from the model. Each table names the run that made it.
 
 ## Pins
 
@@ -44,22 +44,38 @@ The trim procedure is:
 
 ## Results
 
-All figures below come from the CI run recorded in `doc/signoff_run.md` (schematic netlists, estimated wire loads), at the corners of the lock: tt (1.20 V, 27 C), ss (1.08 V, -20 C, passives wcs) and ff (1.32 V, 100 C, passives bcs).
+All figures below come from the CI run of commit dd08eeb recorded in `doc/signoff_run.md`, at the corners of the lock: tt (1.20 V, 27 C), ss (1.08 V, -20 C, passives wcs) and ff (1.32 V, 100 C, passives bcs). The macro's figures are from the schematic netlists.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| Access time, CLK to Q at VDD/2 (ns) | 1.43 to 1.53 | 2.21 to 2.37 | 1.14 to 1.20 | at most 3.5 (stretch 2.5 at ss) |
-| Bitline split at SAE, trim code 0 (mV) | 101 | 87 | 121 | 60 to 180 |
-| Bitline split at SAE, codes +20 and -20 (mV) | 89 to 126 | 77 to 108 | 104 to 152 | 60 to 180 |
+| Access time, CLK to Q at VDD/2 (ns) | 1.61 to 1.84 | 2.45 to 2.65 | 1.29 to 1.58 | at most 3.5 (stretch 2.5 at ss, missed) |
+| Bitline split at SAE, trim code 0 (mV) | 107 to 108 | 92 to 93 | 126 to 127 | 60 to 180 |
+| Bitline split at SAE, codes +31 and -31 (mV) | 90 to 158 | 78 to 135 | 102 to 190 | 60 to 180, missed at ff |
 | Bit errors, checkerboard and inverse, every cell | 0 | 0 | 0 | 0 |
-| Power in continuous reads at 100 MHz (mW) | 0.222 | | | at most 0.3 at tt |
-| Trim range on each side (mV) | 60.6 | 41.0 | 78.6 | at least 40 |
-| Trim step (mV) | 1.71 to 2.13 | 1.06 to 1.49 | 2.22 to 2.75 | 1.3 to 2.5, missed at ss and ff |
-| Offset after trim, codes found at that corner (mV) | at most 4.60 | at most 7.43 | at most 6.81 | at most 3, missed |
-| Noise of the integration phase, estimate from .noise (mV rms) | 0.246 | | | at most 1 at tt |
-| Untrimmed offset sigma, 30 samples (mV) | 19.5 | | | stretch, at most 6, missed |
+| Power in continuous reads at 100 MHz (mW) | 0.299 | | | at most 0.3 at tt |
+| Trim range on each side (mV) | 71.5 | 44.0 | 99.8 | at least 40 |
+| Trim step (mV) | 2.01 to 2.49 | 1.12 to 1.58 | 2.53 to 3.44 | 1.3 to 2.5, missed at ss and ff |
+| Offset after trim, codes found at that corner, worse of after a 1 and after a 0 (mV) | at most 2.12 | at most 1.32 | at most 2.59 | at most 3 |
+| Offset after a 1 less offset after a 0, code 0, 100 MHz strobes (steps) | at most 0.021 | at most 0.015 | at most 0.007 | at most 0.3, a row of the project's own |
+| Noise of the integration phase, estimate from .noise (mV rms) | 0.217 | | | at most 1 at tt |
+| Untrimmed offset sigma, 30 samples (mV) | 3.34 | | | stretch, at most 6 |
 
-The split at a nonzero trim code differs between the two data values, because the trim fingers switched to one input load that side of the slice more than the other. The trim curve is shown in `trim_curve.png` and a read of row 15 at tt in `read_tt.png`.
+The split at a nonzero trim code differs between the two data values, because the trim fingers switched to one input load that side of the slice more than the other. The trim curve is shown in `trim_curve.png` and a read of row 15 at tt in `read_tt.png`, both drawn by `make plots` from the same CI run (schematic).
+
+### Drawn sense core
+
+![Sense core layout](sense_core_layout.png)
+
+The core holds four slices in 188.93 by 205.07 um (38,744 um2). In the same CI run, `signoff run signoff/sense_core.toml` passed the core's DRC, LVS and extraction, and gave:
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| Load of a slice input in reset at 10 MHz, codes 0, +31 and -31, drawn core (fF) | 100 to 483 | | | spread at most 5 %, missed: 383 to 387 % |
+| Trim range on each side, drawn core extracted with the colmux as a schematic (mV) | 112 to 114 | 81 to 85 | no value | at least 40; the ff search found no flip at code -31 |
+| Largest distance from N+ outside NWell to a substrate tie (um) | 10.045 | | | at most 20 |
+| Smallest margin beside a wide line, Metal1 to TopMetal2 (um) | 0.16 | | | at least 0 |
+
+The input loads at ss and ff are not given, because the bench reports only their spread there. The layout figures are distances in the drawing and do not move with the corner.
 
 ## Drift of a code found at typical
 
