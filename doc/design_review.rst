@@ -156,26 +156,30 @@ schematic simulation.
        123 minutes and failed on run time-outs, past CI's 120 minutes.
      - Serious
      - Profiled: device evaluation is 93 % of a macro run, 3.5 to 4 Newton iterations a time point. Three
-       attempts on the cost are recorded; the budget is still missed and pending. Every run's time limit is
-       now about three times its measured time, so no run times out on a slower host.
+       attempts on the cost are recorded; the budget is still missed and pending (634 CPU-minutes and 96
+       minutes on eight cores in the CI run of commit dd08eeb). Every run's time limit is at least three
+       times its time in that run, so no run times out on a host up to three times slower.
      - CI wall time printed by ``.ci/run``; README run-time table; ``cpu_budget`` in the pending list
    * - F2
      - Untrimmed offset sigma of 19.5 mV at tt over 30 samples, so the 40 mV range covers about two sigma.
      - Serious
      - Contributions separated by clearing the kit's per-instance mismatch on all groups but one; the latch
-       and reset devices are lengthened (doc/failures.md).
+       and reset devices are lengthened (doc/failures.md). The CI run of commit dd08eeb gave 3.34 mV, within
+       the stretch row of 6 mV (schematic).
      - ``offset_sigma`` (stretch, 30 samples at tt)
    * - F3
      - Codes found with 100 MHz strobes disagree with single-strobe offsets by up to three steps.
      - Serious
      - The offset, trim and trim_search benches now strobe at 100 MHz with the real precharge sequence in one
        transient, and report offsets in input terms at SAE. The offset after a 1 and after a 0 differ by less
-       than 0.2 mV at tt, so the slice holds no memory worth a step; the disagreement that remains is open.
+       than 0.2 mV at tt, so the slice holds no memory worth a step. In the CI run of commit dd08eeb the two
+       differ by at most 0.021 step at tt, ss and ff, and every trimmed offset is within 3 mV (schematic).
      - ``slice_memory`` (a row of the project's own, tt, ss and ff); ``offset_trimmed``
    * - F4
      - Two tt trim searches stopped with a time step too small at 320 ns.
      - Serious
-     - All five tt samples now finish on the schematic; a check that cannot run still fails the row.
+     - All five samples finish at tt, ss and ff on the schematic (20 values at each corner in the CI run of
+       commit dd08eeb); a check that cannot run still fails the row.
      - ``offset_trimmed`` (5 samples at tt, ss and ff)
    * - F5
      - The split at codes +20 and -20 spans 77 to 108 mV at ss, and codes +31 and -31 were not read.
@@ -198,8 +202,9 @@ schematic simulation.
    * - F8
      - The trimmed residual of up to one step plus memory reaches 3.6 mV at the ff step.
      - Serious
-     - The trimmed offset is reported as the worse of the offsets after a 1 and after a 0. The step is still
-       above 2.2 mV at ff, so the row stays pending with the step.
+     - The trimmed offset is reported as the worse of the offsets after a 1 and after a 0. In the CI run of
+       commit dd08eeb it is at most 2.59 mV (ff) and the row is met on the schematic, though the step at ff
+       (2.53 to 3.44 mV) is still above 2.2 mV and the step row stays pending.
      - ``offset_trimmed``, ``slice_memory``
    * - F9
      - Extraction loads the sensed input and not the replica, which takes the ss split below 60 mV.

@@ -1,31 +1,37 @@
 # Sign-off run
 
-The figures in the README and the datasheet come from one run of `bash .ci/run` in a clean clone of commit 220a897, made on 2026-12-24 with `CI=true` and an empty HOME on eight cores. It ran the unit tests (88 passed) and `signoff run signoff/arksense.toml`, whose last line was `SIGNOFF OPEN`: every row that failed is listed in `signoff/pending`. The run took 3,921 s.
+The figures in the README and the datasheet come from one run of `bash .ci/run` in a clean clone of commit dd08eeb, made on 2026-12-24 with `CI=true` and an empty HOME on eight cores. It ran the unit tests (139 passed), then `signoff run signoff/arksense.toml` and `signoff run signoff/sense_core.toml -j 2` side by side. The run took 5,744 s of wall time and 634 CPU-minutes (user and system time).
 
-Every row was simulated on the schematic netlists with estimated wire loads. No layout is drawn, so no figure is from an extracted layout, and no figure is from the model, which is not built.
+Its verdicts were SIGNOFF FAIL for arksense and SIGNOFF OPEN for sense_core. Arksense failed on two items of `signoff/pending`, not on a new miss: the row offset_trimmed, listed as missed, was met, and signoff asked for its pending row to go; and the fault fault_replica_count was refused, because its row bitline_split misses at ff without the fault. Commit 55ea3ec removed that pending row and listed the fault as pending; nothing else in the design changed, so the figures below stand. Whether the later commits end in SIGNOFF OPEN is shown by their own CI run, not by this record.
+
+The macro's rows were simulated on the schematic netlists with estimated wire loads, the sense core included; the rows of `sense_core.toml` other than its layout rows simulate the extracted drawn core. No figure is from the model, which is not built.
 
 | Result | Rows |
 |---|---|
-| Met | pattern_typical, pattern, access_time, bitline_split, read_power, trim_range, sense_noise, access_time_slow (stretch), address_pattern, macro_trim_mode, q_holds_in_write, no_wordline_in_equalize |
-| Missed, pending | trim_step (1.06 to 2.75 mV, 56 of 186 steps outside), offset_trimmed (residuals up to 7.4 mV; two of fifteen runs stopped with a time step too small), offset_sigma (stretch, 19.5 mV) |
+| Met | pattern_typical, pattern, access_time, read_power (0.299 mW), trim_range, offset_trimmed (at most 2.59 mV), sense_noise, offset_sigma (stretch, 3.34 mV), address_pattern, macro_trim_mode, q_holds_in_write, no_wordline_in_equalize, slice_memory (at most 0.021 step), strobe_decisions |
+| Missed, pending | bitline_split (102 to 190 mV at ff at codes +-31, 4 of 62 values above 180), trim_step (1.12 to 3.44 mV, 72 of 183 steps outside), access_time_slow (stretch, 2.65 ns at ss; a stretch row is printed, not listed) |
 | Not built, pending | model_split, controller_bench, controller_reset, controller_routed, controller_setup_slack, controller_hold_slack |
+| Drawn core (`sense_core.toml`) | DRC, LVS and extraction pass; nplus_tie_distance (10.045 um) and wide_line_space (0.16 um) met; input_load missed (383 to 387 %); trim_range not measured (colmux not drawn); trim_range/schematic 112 to 114 mV at tt and 81 to 85 mV at ss, no value at ff |
+| Faults | fault_layout_finger caught by LVS; fault_slice_sizing caught by strobe_decisions (4 wrong decisions at tt, ss and ff); fault_replica_count refused while bitline_split misses (208 to 559 mV under the fault) |
 
-The trimmed offsets of the thirteen runs that finished, in mV, with the code found for each slice:
+The trimmed offsets of the fifteen trim searches, in mV, with the code found for each slice; each offset is the worse of the offsets after a decided 1 and after a decided 0:
 
 | Corner | Sample | Codes | Offset after trim |
 |---|---|---|---|
-| tt | 1 | -1, -4, -4, -1 | 1.16, 0.25, 0.07, 1.94 |
-| tt | 2 | 0, 12, 9, -8 | 1.00, 4.60, 3.19, 0.25 |
-| tt | 4 | 6, -11, -1, -2 | 1.16, 0.07, 2.41, 1.18 |
-| ss | 1 | -2, -3, -6, -2 | 0.53, 2.10, 2.28, 1.63 |
-| ss | 2 | -1, 19, 13, -16 | 0.87, 6.78, 5.53, 4.15 |
-| ss | 3 | -14, -3, -17, 2 | 7.43, 0.72, 5.56, 0.69 |
-| ss | 4 | 10, -24, -4, -1 | 2.10, 7.12, 1.65, 0.85 |
-| ss | 5 | -8, -11, 14, 11 | 3.22, 5.56, 5.53, 1.32 |
-| ff | 1 | 0, -2, -6, 0 | 5.07, 4.44, 5.40, 4.28 |
-| ff | 2 | 0, 10, 7, -5 | 1.63, 2.88, 1.78, 0.72 |
-| ff | 3 | -3, 0, -6, -2 | 2.41, 6.47, 4.75, 3.06 |
-| ff | 4 | 4, -10, -4, -2 | 2.41, 6.81, 3.84, 1.34 |
-| ff | 5 | -4, -4, 1, 3 | 3.53, 0.87, 2.59, 0.72 |
+| tt | 1 | -1, 0, 0, 0 | 1.78, 1.03, 0.26, 1.22 |
+| tt | 2 | -2, -1, -2, 0 | 0.56, 0.38, 0.10, 1.11 |
+| tt | 3 | 0, 1, 3, 0 | 0.13, 0.64, 0.72, 1.38 |
+| tt | 4 | 0, -1, -1, 2 | 1.08, 1.16, 1.14, 0.87 |
+| tt | 5 | 0, 0, 1, 2 | 0.56, 2.12, 0.12, 0.45 |
+| ss | 1 | -1, 0, 0, 0 | 1.05, 0.72, 1.16, 0.56 |
+| ss | 2 | -1, 0, -2, 0 | 1.25, 0.25, 1.32, 0.72 |
+| ss | 3 | 0, 2, 4, 0 | 0.72, 0.09, 0.09, 0.56 |
+| ss | 4 | 0, -2, -2, 2 | 0.17, 1.04, 0.88, 1.23 |
+| ss | 5 | 0, 1, 1, 2 | 1.12, 0.45, 1.11, 0.41 |
+| ff | 1 | -2, 0, 0, 0 | 0.38, 0.56, 2.44, 1.58 |
+| ff | 2 | -2, -2, -1, 0 | 1.64, 1.31, 1.47, 0.56 |
+| ff | 3 | 0, 0, 3, -1 | 1.43, 2.59, 0.56, 0.86 |
+| ff | 4 | -1, 0, 0, 2 | 0.53, 1.78, 2.46, 1.81 |
+| ff | 5 | 0, 0, 0, 2 | 0.76, 0.78, 1.35, 1.40 |
 
-Samples 3 and 5 at tt stopped in the co-simulation with `Timestep too small` at 320 ns and gave no value.
+Every sample finished at every corner.
