@@ -120,7 +120,8 @@ schematic simulation.
      - No run gives the drift of a code found at typical and used at the other corners.
      - Serious
      - ``make drift`` applies each sample's code found at tt, read from a whole sign-off run, at ss and ff
-       with the same mismatch draw, and prints the offsets.
+       with the same mismatch draw, and prints the offsets. On the CI build of commit 896dd09 the largest
+       was 2.51 mV at ss and 5.22 mV at ff (schematic, datasheet "Drift of a code found at typical").
      - ``make drift`` (recorded, outside CI)
    * - D5
      - The replica column does not carry the slice's load, so its term no longer cancels the sensed

@@ -123,4 +123,14 @@ Each bench run is one ngspice thread in a folder of its own. The times below are
 | faults: read with fault_replica_count | 3 | 12.4 | 11.2 | 13.9 | 37 |
 | faults: strobe with fault_slice_sizing | 3 | 1.3 | 1.3 | 1.4 | 4 |
 
-The whole CI run, from a clean clone with an empty HOME on eight cores, took 5,744 s (96 minutes) of wall time and 634 CPU-minutes (user and system time of `.ci/run`). This misses the plan's CPU budget, an aim of 240 and at most 320 CPU-minutes, by about two times; `signoff/pending` (cpu_budget) and `doc/attempts/` hold the reason and the three attempts. 634 CPU-minutes need at least six busy cores to finish within CI's 120 minutes, so on a machine with fewer cores CI would run past its limit; this is the plan's reason for the budget.
+The whole CI run, from a clean clone with an empty HOME on eight cores, took 5,744 s (96 minutes) of wall time and 634 CPU-minutes (user and system time of `.ci/run`). This misses the plan's CPU budget, an aim of 240 and at most 320 CPU-minutes, by about two times; `signoff/pending` (cpu_budget) and `doc/attempts/` hold the reason and the three attempts. 634 CPU-minutes need at least six busy cores to finish within CI's 120 minutes, so on a machine with fewer cores CI would run past its limit; this is the plan's reason for the budget. A second CI run of the same design, on commit 896dd09, took 5,644 s and 622 CPU-minutes.
+
+The cost of one macro cycle and one strobe, from ngspice's own statistics (`rusage all`), was measured on copies of the CI run's decks of commit 896dd09 at tt, each run as one thread while that CI run was still busy, so the CPU seconds are those of a loaded host. The shares of device evaluation (matrix load) and of factoring are shares of the transient analysis time.
+
+| Circuit | Equations | Time points | Newton iterations | CPU s | Device evaluation | Factoring |
+|---|---|---|---|---|---|---|
+| Macro, schematic, one read or write cycle of the pattern deck (first 16 cycles, default tolerance) | 12,562 | 130 | 538 | 12.1 | 91 % | 3.7 % |
+| Sense core and colmux alone, one 100 MHz strobe at code 0 (10 strobes, relative tolerance 1e-4), schematic core | 5,017 | 251 | 903 | 9.5 | 90 % | 3.1 % |
+| The same, drawn core extracted | 5,545 | 239 | 830 | 10.4 | 86 % | 6.8 % |
+
+A macro run also spends about 100 CPU-seconds on its operating point, which needs gmin stepping, and 5 to 17 CPU-seconds on reading and expanding the netlist with the kit's model files. Device evaluation dominates every run, so the cost follows the number of devices and of time points; the extracted core costs about a tenth more than the schematic one a strobe, from its larger matrix.

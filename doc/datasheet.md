@@ -79,15 +79,19 @@ The input loads at ss and ff are not given, because the bench reports only their
 
 ## Drift of a code found at typical
 
-A fused part is trimmed once, at whatever condition the test runs at, and then used over the whole range. `make drift` takes each sample's codes found by `trim_ctrl` at tt in the CI run and applies them at ss and ff with the same mismatch draw. The offsets, in mV, from the run of `make drift` on the build folder of that CI run, are:
+A fused part is trimmed once, at whatever condition the test runs at, and then used over the whole range. `make drift` takes each sample's codes found by `trim_ctrl` at tt in a CI run and applies them at ss and ff with the same mismatch draw, strobing at 100 MHz as a read does. The offsets, in mV, come from `scripts/trim_drift.py` (the script of `make drift`) run on the build folder of the CI run of commit 896dd09, whose slice is the one of the results above (schematic):
 
 | Corner | Sample | Codes found at tt | Offset |
 |---|---|---|---|
-| ss | 1 | -1, -4, -4, -1 | 1.56, 0.92, 0.56, 2.91 |
-| ss | 2 | 0, 12, 9, -8 | 0.51, -1.08, -0.02, 6.13 |
-| ss | 4 | 6, -11, -1, -2 | -3.54, 9.35, 2.26, -0.72 |
-| ff | 1 | -1, -4, -4, -1 | 2.15, -0.72, -0.02, 1.56 |
-| ff | 2 | 0, 12, 9, -8 | 1.68, 8.24, 5.54, -9.10 |
-| ff | 4 | 6, -11, -1, -2 | 7.54, -9.75, 3.85, -1.37 |
+| ss | 1 | -1, 0, 0, 0 | 1.08, -0.66, 1.11, -0.49 |
+| ss | 2 | -2, -1, -2, 0 | -0.69, -1.63, 1.37, -0.73 |
+| ss | 3 | 0, 1, 3, 0 | -0.61, -1.23, -1.56, -0.54 |
+| ss | 4 | 0, -1, -1, 2 | -0.14, 2.51, 2.08, -1.20 |
+| ss | 5 | 0, 0, 1, 2 | -1.05, -2.07, -1.04, -0.35 |
+| ff | 1 | -1, 0, 0, 0 | 3.84, -0.55, -2.43, -1.52 |
+| ff | 2 | -2, -1, -2, 0 | 1.57, 5.21, -1.85, -0.50 |
+| ff | 3 | 0, 1, 3, 0 | 1.32, 0.87, -0.61, 4.12 |
+| ff | 4 | 0, -1, -1, 2 | 3.94, -1.46, -0.91, -1.76 |
+| ff | 5 | 0, 0, 1, 2 | 0.65, -0.72, 2.07, -1.31 |
 
-The largest drift is 9.75 mV. It grows with the code, since the step itself moves from 1.06 to 2.75 mV over the corners. Samples 3 and 5 have no tt code, because their co-simulation stopped, so they were not measured.
+The largest offset is 2.51 mV at ss and 5.22 mV at ff, against the 3 mV row for a code found at the corner itself. The codes found at tt are small (-2 to +3), and the large offsets at ff sit on slices at code 0 or -1 (4.12 mV at code 0), so they come from the untrimmed offset moving with the corner rather than from the step. A part trimmed at typical stays within the trimmed-offset row at ss but not at ff in these five samples; codes found at the corner itself meet it (offset after trim in the results above), so a part that runs `trim_ctrl` at its operating condition, at power-up, stays within it.

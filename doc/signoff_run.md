@@ -2,7 +2,7 @@
 
 The figures in the README and the datasheet come from one run of `bash .ci/run` in a clean clone of commit dd08eeb, made on 2026-12-24 with `CI=true` and an empty HOME on eight cores. It ran the unit tests (139 passed), then `signoff run signoff/arksense.toml` and `signoff run signoff/sense_core.toml -j 2` side by side. The run took 5,744 s of wall time and 634 CPU-minutes (user and system time).
 
-Its verdicts were SIGNOFF FAIL for arksense and SIGNOFF OPEN for sense_core. Arksense failed on two items of `signoff/pending`, not on a new miss: the row offset_trimmed, listed as missed, was met, and signoff asked for its pending row to go; and the fault fault_replica_count was refused, because its row bitline_split misses at ff without the fault. Commit 55ea3ec removed that pending row and listed the fault as pending; nothing else in the design changed, so the figures below stand. Whether the later commits end in SIGNOFF OPEN is shown by their own CI run, not by this record.
+Its verdicts were SIGNOFF FAIL for arksense and SIGNOFF OPEN for sense_core. Arksense failed on two items of `signoff/pending`, not on a new miss: the row offset_trimmed, listed as missed, was met, and signoff asked for its pending row to go; and the fault fault_replica_count was refused, because its row bitline_split misses at ff without the fault. Commit 55ea3ec removed that pending row and listed the fault as pending; nothing else in the design changed, so the figures below stand. A second run of `bash .ci/run`, in a clean clone of commit 896dd09 on 2026-12-25 under the same conditions, ran the unit tests (141 passed) and ended in SIGNOFF OPEN for both configurations, with `.ci/run` exiting 0: every open item is listed in `signoff/pending`. It took 5,644 s of wall time and 622 CPU-minutes (620.8 user and 1.6 system). Its rows gave the same figures as the run above wherever they were compared here (the worst values and counts outside each row's limits in the table of the macro's rows, and the verdict lines of the core's rows), since the design, the seeds and the benches did not change between the two commits.
 
 The macro's rows were simulated on the schematic netlists with estimated wire loads, the sense core included; the rows of `sense_core.toml` other than its layout rows simulate the extracted drawn core. No figure is from the model, which is not built.
 
