@@ -125,7 +125,7 @@ Each bench run is one ngspice thread in a folder of its own. The times below are
 
 The whole CI run, from a clean clone with an empty HOME on eight cores, took 5,744 s (96 minutes) of wall time and 634 CPU-minutes (user and system time of `.ci/run`). This misses the plan's CPU budget, an aim of 240 and at most 320 CPU-minutes, by about two times; `signoff/pending` (cpu_budget) and `doc/attempts/` hold the reason and the three attempts. 634 CPU-minutes need at least six busy cores to finish within CI's 120 minutes, so on a machine with fewer cores CI would run past its limit; this is the plan's reason for the budget. A second CI run of the same design, on commit 896dd09, took 5,644 s and 622 CPU-minutes.
 
-The cost of one macro cycle and one strobe, from ngspice's own statistics (`rusage all`), was measured on copies of the CI run's decks of commit 896dd09 at tt, each run as one thread while that CI run was still busy, so the CPU seconds are those of a loaded host. The shares of device evaluation (matrix load) and of factoring are shares of the transient analysis time.
+The cost of one macro cycle and one strobe, from ngspice's own statistics (`rusage all`), was measured on copies of the CI run's decks of commit 896dd09 at tt, each run as one thread while that CI run was still busy, so the CPU seconds are those of a loaded host. ngspice times its phases by the clock, so each run's user time is shared out over its operating point, transient and netlist expansion in the proportions of those clock times. The shares of device evaluation (matrix load) and of factoring are shares of the transient analysis time.
 
 | Circuit | Equations | Time points | Newton iterations | CPU s | Device evaluation | Factoring |
 |---|---|---|---|---|---|---|

@@ -159,4 +159,8 @@ The resized slice gives an offset sigma of 4.43 mV for slice 0 over the 30 sampl
 
 **Larger trim step at tt.** With the resized latch, the trim sweep at tt (`signoff sim signoff/arksense.toml trim --corner tt`) gave steps of 1.92 to 2.63 mV (mean 2.33 mV, 6 of 59 above 2.5 mV) and -72.2 mV at code -31, where the first cut gave 1.71 to 2.13 mV and 60.6 mV. The pair, tail and fingers are unchanged, so the later decision of the longer latch is the likely cause, since the step follows the pair's overdrive when the latch takes over. The run stopped at the bench's time-out of 30 minutes after code +28, before its end searches and memory strobes, so these figures come from its sweep log and the row is not measured. The range gains margin at ss, but the step window, already missed at ss and ff, is now also missed at tt. After the equalizers and the wider latch PMOS, the CI run of commit dd08eeb (doc/signoff_run.md) gave 2.01 to 2.49 mV at tt, within the window again, and 1.12 to 1.58 mV at ss and 2.53 to 3.44 mV at ff.
 
-**The drawn trim gates load the inputs by hundreds of femtofarads.** The input_load bench (small signal at 10 MHz, slices in reset, `signoff sim signoff/sense_core.toml input_load --corner tt`) gives 347 to 483 fF on an input that carries trim halves and 100 fF on one that carries none on the drawn core, against 41 to 113 fF on the schematic. Each half's gate net runs from its switch in the strip at the slice's edge to fingers in all four quadrants of the trim array, and in slice 0 those nets carry 48 to 79 fF of wiring each (SA_P0 itself 62 fF), all of it on the input while the half is on. The trim array and its switches must sit together about the pair before the macro can take the drawn core. An extraction of the same drawing (`signoff extract signoff/sense_core.toml sense_core`, commit 896dd09) shows where it goes: in slice 0 the weight-1 gate nets carry as much wiring as the weight-16 ones (37 to 62 fF), because every gate net has a Metal3 spine from the strip across the pair, and most of it is coupling between neighbouring spines rather than to the supplies, up to 34.6 fF between gbn2 and gan2 and 20.2 fF between gap0, a half of SA_P, and gan2, a half of SA_N, so that at some codes the two inputs of a slice are coupled through the trim wiring. The nominal drawn core also has an offset of its own: at code 0 and tt, the trim_ends run of the CI run of commit 896dd09 finds every slice of the extracted core flipping at 12.6 to 12.7 mV in input terms, with an input gain of 0.228, where the schematic core flips at 0.002 mV with a gain of 0.472 (`signoff sim signoff/sense_core.toml trim_ends --corner tt --schematic`, same commit). With one half of each weight on each side at code 0, an offset of that size points at wiring that differs between the halves of SA_P and those of SA_N. A spine that carries an input only while its half is on cannot be shielded into a constant load; the switches have to stand beside the fingers they serve, one set for each quadrant, so that the long runs carry the select signals and each input reaches its fingers over a few micrometres.
+**The drawn trim gates load the inputs by hundreds of femtofarads.** The input_load bench (small signal at 10 MHz, slices in reset, `signoff sim signoff/sense_core.toml input_load --corner tt`) gives 347 to 483 fF on an input that carries trim halves and 100 fF on one that carries none on the drawn core, against 41 to 113 fF on the schematic. Each half's gate net runs from its switch in the strip at the slice's edge to fingers in all four quadrants of the trim array, and in slice 0 those nets carry 48 to 79 fF of wiring each (SA_P0 itself 62 fF), all of it on the input while the half is on. The trim array and its switches must sit together about the pair before the macro can take the drawn core. An extraction of the same drawing (`signoff extract signoff/sense_core.toml sense_core`, commit 896dd09) shows where it goes: in slice 0 the weight-1 gate nets carry as much wiring as the weight-16 ones (37 to 62 fF), because every gate net has a Metal3 spine from the strip across the pair, and most of it is coupling between neighbouring spines rather than to the supplies, up to 34.6 fF between gbn2 and gan2 and 20.2 fF between gap0, a half of SA_P, and gan2, a half of SA_N, so that at some codes the two inputs of a slice are coupled through the trim wiring. The nominal drawn core also has an offset of its own: at code 0 and tt, the trim_ends run of the CI run of commit 896dd09 finds every slice of the extracted core flipping at 12.6 to 12.7 mV in input terms, with an input gain of 0.228, where the schematic core flips at 0.002 mV with a gain of 0.472 (`signoff sim signoff/sense_core.toml trim_ends --corner tt --schematic`, same commit). The same extraction shows the latch nets of every slice unequal: outp carries 31.5 fF and outn 27.1 fF, dp 42.6 fF and dn 43.9 fF, outp couples 6.2 fF to dn where outn couples 4.4 fF to dp, and SAE couples 1.1 fF to SA_N and 0.05 fF to SA_P. Which of these, or the trim wiring, sets the offset has not been separated; the mirrored routing of the matched nets must hold these within a few per cent before the macro takes the drawn core. A spine that carries an input only while its half is on cannot be shielded into a constant load; the switches have to stand beside the fingers they serve, one set for each quadrant, so that the long runs carry the select signals and each input reaches its fingers over a few micrometres.
+
+## Trim codes over corners
+
+**A code found at typical misses the trimmed offset at ff.** Applied at ss and ff with the same mismatch draw, the codes that `trim_ctrl` found at tt give at most 2.51 mV at ss and 5.22 mV at ff (`make drift`'s script on the build of the CI run of commit 896dd09, schematic), where 3 mV is the row. The codes are small (-2 to +3) and the worst slices sit at code 0 or -1, so the cause is the untrimmed offset moving with process, supply and temperature, not the step. The fix is in the use: the datasheet has the part run `trim_ctrl` at its operating condition, at power-up, where the codes found at the corner itself meet the row.
