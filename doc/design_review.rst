@@ -7,7 +7,8 @@ run that covers it. R1 to R12 are the findings of that review. D1 to D4 came fro
 the plan against the specification, after the first cut of the macro existed, and D5 to D8 from a
 review of the changes made to the plan in the first cut. F1 to F11 came from a review of the first cut
 as built (its netlists, logs, pending list and a repeat of its CI run), F7 to F11 of them from one more
-reader of the plan's changes for it. The figures in the failing cases were worked
+reader of the plan's changes for it. L1 to L6 came from one more reader, who had only the specification,
+the plan and the plan's changes for the redrawn sense core (the plan's changes, Drawn sense core). The figures in the failing cases were worked
 by hand from the plan's own numbers, except where a case names a bench, whose figure is from a
 schematic simulation.
 
@@ -211,7 +212,7 @@ schematic simulation.
      - Extraction loads the sensed input and not the replica, which takes the ss split below 60 mV.
      - Serious
      - Not fixed: the drawn core is judged in its own configuration only. Its input load is measured over
-       the code (100 to 483 fF at tt on the drawn core, 41 to 113 fF on the schematic); load twins were
+       the code (87 to 192 fF at tt on the redrawn core, 41 to 113 fF on the schematic); load twins were
        tried and put back, and the replica's copy of a slice input is not built. Listed as
        ``sense_core:spec:input_load``, ``replica_input_copy`` and ``core_extracted_in_macro``.
      - ``input_load`` in ``sense_core.toml`` (drawn core, tt, ss and ff); ``bitline_split`` at codes 0 and
@@ -225,5 +226,55 @@ schematic simulation.
      - The kit's LU.b check passes an N+ area that reaches past 20 um from a tie.
      - Serious
      - ``scripts/layout_rules.py`` measures the largest N+ distance and the wide-line space margins on the
-       drawn core, with unit tests on shapes of known answer (10.0 um and 0.16 um on the core).
+       drawn core, with unit tests on shapes of known answer (13.6 um and 0.16 um on the redrawn core).
      - ``nplus_tie_distance`` and ``wide_line_space`` in ``sense_core.toml``
+   * - L1
+     - The input pair's common centroid maps each finger onto the same input under a left-right mirror,
+       while the switches, SAE, latch and reset row are left-right mirrors, so SA_P and SA_N, and dp and
+       dn, cannot be mirror images along their whole route. A 1 % difference between dp and dn costs about
+       a step of fixed offset, 1.1 mV at ss and 2.75 mV at ff, and rail orders tuned at one corner may not
+       cancel it at the others.
+     - Serious
+     - Not fixed. On the redrawn core, extracted with no mismatch, the offset at code 0 is 0.09 to
+       0.16 mV at tt and 0.34 to 0.47 mV at ff, and the ss run stops before code 0
+       (``sense_core:spec:trim_range/schematic``), while dp and dn carry 51.0 and 47.6 fF. One symmetry
+       for the whole slice (the pair as A B A B over B A B A) is the fix named for the next drawing.
+     - The code-0 offsets of ``trim_ends`` in ``sense_core.toml`` at tt, ss and ff
+   * - L2
+     - The constant-load parts and the replica's copy of a slice input have no place in the redrawn core,
+       so at code +31 ten gate nets load one input only and the replica follows neither.
+     - Serious
+     - Not fixed: the redrawn core's input is 140 to 144 fF at code 0 and 87 to 193 fF at +-31. Listed as
+       ``sense_core:spec:input_load``, ``replica_input_copy`` and ``core_extracted_in_macro``.
+     - ``input_load`` in ``sense_core.toml``; ``bitline_split`` at codes 0 and +-31
+   * - L3
+     - The switch PMOS put NWells beside the trim fingers, and a well-proximity shift of 10 mV moves a
+       finger's current by about 9 % at ss, which would make the 16-unit weight's carry non-monotonic.
+     - Serious
+     - No fault on the drawing: a check of the drawn core (its trim gates grown by 20 um meet no NWell)
+       puts every trim finger more than 20 um from any NWell, since an NMOS switch row and a tie row
+       stand between each trim row and its PMOS switch row. Extraction is for capacitance only, so no
+       bench would show a well effect.
+     - The grown-region check was run once, by hand with KLayout, on this drawing; it is not a row, so a
+       later drawing is not held to it
+   * - L4
+     - At mixed codes (such as -5) some a halves sit on SA_P and the rest on SA_N, and their rails run the
+       row side by side, so the inputs couple through them by an estimated 0.5 to 1 fF and the split falls
+       by 2.5 to 5 %; codes 0 and +-31 never show it.
+     - Minor
+     - Not fixed; the extracted coupling between gap4 and gan4 is 0.5 fF. It waits for the change of the
+       trim that trim_step needs.
+     - ``bitline_split`` at codes 0 and +-31 only
+   * - L5
+     - Half of the 1-unit weight cannot be split evenly across the axis.
+     - Minor
+     - None needed: each 1-unit half is one finger, placed so that the weight's two halves on one side sit
+       in opposite quadrants (top left and bottom right) and centre on the pair together.
+     - ``trim`` (every step at tt, ss and ff)
+   * - L6
+     - Split halves and equalizers add device lines to the simulated core, whose CPU budget is already
+       exceeded.
+     - Minor
+     - The redrawn core adds two device lines a slice, the equalizers' mirrored halves; the trim halves
+       were one device a finger before.
+     - ``cpu_budget``, pending

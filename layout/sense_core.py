@@ -32,6 +32,10 @@ SPACED = 2          # track step of the matched rails
 # matched pairs from the outside in, each net on the side of its partner's mirror image
 MIRRORED = [("set", "clr"), ("INP", "INN"), ("outn", "outp"), ("dp", "dn")]
 CENTRE = "tail"
+# nets of the SR latch and output stage that are each other's mirror images, left one first
+LOGIC_PAIRS = [("seti", "clri"), ("ns1", "nc1"), ("qb", "q"), ("nqb", "nq")]
+# nets with two spines mirrored about the axis, at these columns, so that they couple alike to both sides
+TWIN = {"SAE": 27}
 NESTED = [pair[0] for pair in MIRRORED] + [CENTRE] + [pair[1] for pair in reversed(MIRRORED)]
 
 
@@ -253,8 +257,9 @@ class Tap(Item):
 class Row:
     """Devices on one baseline, with source and drain rails on one side and gate rails on the other."""
 
-    def __init__(self, kind, flip=False):
+    def __init__(self, kind, flip=False, nest=None):
         self.kind, self.flip, self.items = kind, flip, []
+        self.nest = nest  # a fixed order of the matched rails in the source and drain band, innermost first
 
     def add(self, item, x):
         self.items.append((item, x))
@@ -300,15 +305,21 @@ class TieRow:
 
 # plan a slice
 def finger_quadrants(net, count):
-    """Quadrants (top or bottom, left or right) for each finger, so that each weight centres on the pair."""
-    first_half = net[:3] in ("gap", "gan")
-    left = net[:3] in ("gap", "gbp")
+    """Quadrants (top or bottom, left or right) for each finger of a half.
+
+    The a halves (gap, gan) take the top row and the b halves (gbp, gbn) the bottom one, so each gate
+    net stays in one row beside its own switches; each half is split evenly to the left and right of
+    the pair's axis, so its centroid lies on that axis, and a weight's two halves centre on the pair.
+    """
+    vertical = "top" if net[:3] in ("gap", "gan") else "bottom"
     if count == 1:
-        return [("top", "left" if left else "right")] if first_half else [("bottom", "right" if left else "left")]
-    if count == 2:
-        return [("top", "left"), ("bottom", "right")] if first_half else [("top", "right"), ("bottom", "left")]
-    order = [("top", "left"), ("bottom", "right"), ("top", "right"), ("bottom", "left")]
-    return [order[index % 4] for index in range(count)]
+        left = net[:3] in ("gap", "gbn")
+        return [(vertical, "left" if left else "right")]
+    return [(vertical, ("left", "right")[index % 2]) for index in range(count)]
+
+
+def trim_gate(net):
+    return re.fullmatch(r"g[ab][pn]\d+", net) is not None
 
 
 def build_slice(layout, kit, circuit, index):
@@ -331,14 +342,18 @@ def build_slice(layout, kit, circuit, index):
             return Mos(kit, device["kind"], w, device["l"], fingers, dummy, dummy, dummy)
         return Mos(kit, device["kind"], w, device["l"], fingers, device["d"], device["g"], device["s"])
 
-    def matched(first, second, rows, supply, fingers=1):
-        """Letters of both devices in the order A B B A (the next row B A A B), with a dummy at each end."""
+    def matched(first, second, rows, supply, fingers=1, interdigitated=False):
+        """Letters of both devices in the order A B B A (the next row B A A B), or A B A B where the
+        mirror image about the axis must take each A to a B, with a dummy at each end."""
         if first["ng"] != second["ng"] or first["ng"] % (rows * fingers):
             fail(f"{first['name']} and {second['name']} need equal finger counts divisible by {rows * fingers}")
         letters = first["ng"] // rows // fingers
         result = []
         for row in range(rows):
-            order = ["A" if (slot % 4 in (0, 3)) != (row % 2 == 1) else "B" for slot in range(2 * letters)]
+            if interdigitated:
+                order = ["A" if slot % 2 == 0 else "B" for slot in range(2 * letters)]
+            else:
+                order = ["A" if (slot % 4 in (0, 3)) != (row % 2 == 1) else "B" for slot in range(2 * letters)]
             items = [island(first, 1, supply)]
             items += [island(first if letter == "A" else second, fingers) for letter in order]
             items.append(island(first, 1, supply))
@@ -359,7 +374,7 @@ def build_slice(layout, kit, circuit, index):
     tail = take("XN2")[0]
     latch_n = take("XN3", "XN4")
     latch_p = take("XP0", "XP1")
-    reset = take("XP4", "XP2", "XP75", "XP74", "XP76", "XP3", "XP5")
+    reset = take("XP4", "XP2", "XP76", "XP75", "XP74", "XP81", "XP82", "XP3", "XP5")
     output_n = take("XN5", "XN217", "XN218", "XN9", "XN10", "XN11", "XN8", "XN7", "XN220", "XN219", "XN6")
     output_p = take("XP6", "XP77", "XP78", "XP10", "XP11", "XP12", "XP9", "XP8", "XP80", "XP79", "XP7")
     trims = [d for name, d in devices.items() if d["d"] in ("dp", "dn") and d["s"] == "tail" and d["g"] not in ("INP", "INN")]
@@ -380,37 +395,19 @@ def build_slice(layout, kit, circuit, index):
         fingers = list(nets[net])
         for place in places:
             quadrants.setdefault(place, {}).setdefault(net, []).append(fingers.pop(0))
+
+    # order the right quadrants as the mirror images of the left ones, each dp net facing its dn net
+    def mirrored(net):
+        return {"gap": "gan", "gan": "gap", "gbp": "gbn", "gbn": "gbp"}[net[:3]] + net[3:]
+
+    for (vertical, horizontal), by_net in quadrants.items():
+        if horizontal == "right":
+            quadrants[(vertical, horizontal)] = dict(sorted(by_net.items(), key=lambda entry: weight_order(mirrored(entry[0]))))
     columns = {place: [Column(kit, group) for group in by_net.values()] for place, by_net in quadrants.items()}
     trim_side = max(sum(c.width + COLUMN_GAP for c in columns.get((v, h), [])) for v in ("top", "bottom") for h in ("left", "right"))
 
-    # set the slice width and axis
-    margin = 1.2
-    width = 2 * trim_side + 2 * margin + 0.6
-    axis = snap(width / 2)
-
-    def trim_row(vertical, flip):
-        row = Row("n", flip=flip)
-        x = axis - 0.3
-        for column in columns.get((vertical, "left"), []):
-            x -= column.width
-            row.add(column, x)
-            x -= COLUMN_GAP
-        x = axis + 0.3
-        for column in columns.get((vertical, "right"), []):
-            row.add(column, x)
-            x += column.width + COLUMN_GAP
-
-        # turn columns so that facing strips share a net where they can
-        facing = None
-        for column, _ in sorted(row.items, key=lambda entry: entry[1]):
-            column.turn(column.nets[1] == facing)
-            facing = column.sides()[1]
-        return row
-
-    rows = []
-
-    def tie():
-        rows.append(TieRow(kit, margin, width - margin))
+    def length(items):
+        return sum(item.width for item in items) + GAP * (len(items) - 1)
 
     def taps_between(items, every=12.0):
         """An ntap at each end of a PMOS row and at least every 12 um along it."""
@@ -426,8 +423,76 @@ def build_slice(layout, kit, circuit, index):
             left -= item.width + GAP
         return result + [Tap(kit, "VDD")] * (run >= 1.6)
 
-    def length(items):
-        return sum(item.width for item in items) + GAP * (len(items) - 1)
+    # each gate net's switches stand in two rows beside the trim row of its fingers, the P input's
+    # halves left of the axis and the N input's mirrored to the right, so that a gate net reaches its
+    # fingers within one row and the two inputs' rails do not run side by side
+    def gate_net(device):
+        return next((net for net in (device["d"], device["s"]) if trim_gate(net)), None)
+
+    switches = [d for d in strip if gate_net(d)]
+    select = [d for d in strip if not gate_net(d)]
+    weights = sorted({int(gate_net(d)[3:]) for d in switches})
+
+    def switch_items(vertical, kind):
+        left_prefix, right_prefix = ("gap", "gan") if vertical == "top" else ("gbp", "gbn")
+
+        def group(net):
+            found = [d for d in switches if gate_net(d) == net and d["kind"] == kind]
+            # the pass device beside the pull-down, pass device outermost
+            return sorted(found, key=lambda d: (d["s"] == "VSS" or d["d"] == "VSS", d["name"]))
+
+        left = [mos(d) for weight in weights for d in group(f"{left_prefix}{weight}")]
+        right = [mos(d) for weight in reversed(weights) for d in reversed(group(f"{right_prefix}{weight}"))]
+        if kind == "n":
+            return left + right
+        # PMOS: a tap at each end and one on the axis, so the row stays its own mirror image
+        return [Tap(kit, "VDD")] + left + [Tap(kit, "VDD")] * (length(left) > 6.0) + right + [Tap(kit, "VDD")]
+
+    switch_rows = {(vertical, kind): switch_items(vertical, kind) for vertical in ("top", "bottom") for kind in ("n", "p")}
+    # the latch pairs interdigitated, so that the mirror image of each outn finger is an outp finger
+    latch_items = matched(latch_n[0], latch_n[1], 1, "VSS", interdigitated=True)[0]
+    latch_p_items = [Tap(kit, "VDD")] + matched(latch_p[0], latch_p[1], 1, "VDD", interdigitated=True)[0] + [Tap(kit, "VDD")]
+    reset_items = [Tap(kit, "VDD")] + [mos(d) for d in reset] + [Tap(kit, "VDD")]
+    output_n_items = [mos(d) for d in output_n]
+    output_p_items = [Tap(kit, "VDD")] + [mos(d) for d in output_p] + [Tap(kit, "VDD")]
+    fixed = [latch_items, latch_p_items, reset_items, output_n_items, output_p_items]
+    fixed += list(switch_rows.values())
+
+    # set the slice width and axis
+    margin = 1.2
+    width = snap(max(2 * trim_side + 0.6, max(length(items) for items in fixed)) + 2 * margin)
+    axis = snap(width / 2)
+
+    def trim_row(vertical, flip):
+        row = Row("n", flip=flip)
+        x = axis - 0.3
+        for column in columns.get((vertical, "left"), []):
+            x -= column.width
+            row.add(column, x)
+            x -= COLUMN_GAP
+        x = axis + 0.3
+        for column in columns.get((vertical, "right"), []):
+            row.add(column, x)
+            x += column.width + COLUMN_GAP
+
+        # turn the left columns so that facing strips share a net where they can, and the right ones
+        # as their mirror images
+        facing = None
+        left = columns.get((vertical, "left"), [])
+        right = columns.get((vertical, "right"), [])
+        for column in reversed(left):
+            column.turn(column.nets[1] == facing)
+            facing = column.sides()[1]
+        if len(right) != len(left):
+            fail(f"the {vertical} trim row has {len(left)} columns left of the axis and {len(right)} right of it")
+        for column, image in zip(right, left):
+            column.turn(not image.turned)
+        return row
+
+    rows = []
+
+    def tie():
+        rows.append(TieRow(kit, margin, width - margin))
 
     def logic_rows(kind, devices_in_order, flip):
         """Pack devices left to right into rows of the slice's width."""
@@ -446,18 +511,16 @@ def build_slice(layout, kit, circuit, index):
             result.append(row)
         return result
 
-    # pack switches and select logic into a strip at the bottom edge
-    strip_n = logic_rows("n", [d for d in strip if d["kind"] == "n"], False)
-    strip_p = logic_rows("p", [d for d in strip if d["kind"] == "p"], True)
-    tie()
-    for position in range(max(len(strip_n), len(strip_p))):
-        if position < len(strip_n):
-            rows.append(strip_n[position])
-        if position < len(strip_p):
-            rows.append(strip_p[position])
-        tie()
+    def switch_row(vertical, kind, flip):
+        row = Row(kind, flip=flip)
+        centred(row, switch_rows[(vertical, kind)], axis)
+        return row
 
-    # stack the bottom trim block, tail, pair and top trim block
+    # stack the bottom switches, bottom trim block, tail, pair, top trim block and top switches
+    tie()
+    rows.append(switch_row("bottom", "p", False))
+    rows.append(switch_row("bottom", "n", True))
+    tie()
     rows.append(trim_row("bottom", False))
     tie()
     tail_row = Row("n")
@@ -471,25 +534,40 @@ def build_slice(layout, kit, circuit, index):
     tie()
     rows.append(trim_row("top", True))
     tie()
+    rows.append(switch_row("top", "n", False))
+    rows.append(switch_row("top", "p", True))
+    tie()
 
     # stack the latch, reset, SR latch and output driver
-    latch_row = Row("n")
-    centred(latch_row, matched(latch_n[0], latch_n[1], 1, "VSS")[0], axis)
-    rows.append(latch_row)
-    latch_p_row = Row("p")
-    centred(latch_p_row, [Tap(kit, "VDD")] + matched(latch_p[0], latch_p[1], 1, "VDD")[0] + [Tap(kit, "VDD")], axis)
-    rows.append(latch_p_row)
-    reset_row = Row("p")
-    centred(reset_row, [Tap(kit, "VDD")] + [mos(d) for d in reset] + [Tap(kit, "VDD")], axis)
-    rows.append(reset_row)
+    # The source and drain rails of the latch NMOS and of the reset row take fixed orders, each
+    # drain beside a source of the other side: of the orders tried on the extracted core, these
+    # brought its nominal offset at code 0 and tt from 5.4 mV to 0.3 mV (doc/failures.md).
+    for kind, items, nest in (("n", latch_items, ("outp", "dn", "dp", "outn")), ("p", latch_p_items, None),
+                              ("p", reset_items, ("outn", "dn", "tail", "dp", "outp"))):
+        row = Row(kind, nest=nest)
+        centred(row, items, axis)
+        rows.append(row)
     tie()
-    output_n_row = Row("n")
-    centred(output_n_row, [mos(d) for d in output_n], axis)
-    rows.append(output_n_row)
-    output_p_row = Row("p")
-    centred(output_p_row, [Tap(kit, "VDD")] + [mos(d) for d in output_p] + [Tap(kit, "VDD")], axis)
-    rows.append(output_p_row)
+    for kind, items in (("n", output_n_items), ("p", output_p_items)):
+        row = Row(kind)
+        centred(row, items, axis)
+        rows.append(row)
     tie()
+
+    # pack the select logic into a strip at the top edge, away from the inputs; its outputs are
+    # static in a read
+    strip_n = logic_rows("n", [d for d in select if d["kind"] == "n"], False)
+    strip_p = logic_rows("p", [d for d in select if d["kind"] == "p"], True)
+    for position in range(max(len(strip_n), len(strip_p))):
+        if position < len(strip_n):
+            rows.append(strip_n[position])
+        if position < len(strip_p):
+            rows.append(strip_p[position])
+        tie()
+
+    for row in rows:
+        if not isinstance(row, TieRow) and (row.extent()[0] < margin - 0.01 or row.extent()[1] > width - margin + 0.01):
+            fail(f"a {row.kind} row of slice {index} spans {row.extent()}, beyond the slice's {width} um")
 
     return wire_slice(layout, rows, width, axis, circuit, index)
 
@@ -498,7 +576,9 @@ def build_slice(layout, kit, circuit, index):
 def wire_slice(layout, rows, width, axis, circuit, index):
     cell = layout.create_cell(f"sense_core_slice_{index}")
     ports = circuit["ports"]
-    bottom_ports = {p for p in ports if re.fullmatch(r"T\d+|TS", p)}
+    # the inputs enter from below, where the column mux stands, so that no input spine passes the
+    # latch, output or select rows; the trim bits enter from above
+    bottom_ports = {p for p in ports if re.fullmatch(r"INP|INN", p)}
 
     # list the bands from the bottom
     bands, where = [], {}
@@ -544,12 +624,56 @@ def wire_slice(layout, rows, width, axis, circuit, index):
     for column in range(-2 * len(MIRRORED) - 3, 2 * len(MIRRORED) + 4):
         columns[column] = [(-2, len(bands) + 1)]
 
+    # the output leaves on the axis above the tail's spine, clear of the select rows' spines
+    if "SO" in spans and CENTRE in spans:
+        if spans["SO"][0] <= spans[CENTRE][1]:
+            fail("the output's spine would overlap the tail's on the axis")
+        reserved["SO"] = 0
+
     def free(column, span):
         return all(span[1] < other[0] or span[0] > other[1] for other in columns.get(column, []))
 
+    # the trim gate nets pair up as mirror images too: gap with gan and gbp with gbn, weight by weight
+    nets = {net for band in bands for net, _, _ in band["terminals"]}
+    gate_pairs = sorted(((net, net[:2] + "n" + net[3:]) for net in nets
+                         if trim_gate(net) and net[2] == "p" and net[:2] + "n" + net[3:] in nets),
+                        key=lambda pair: (-int(pair[0][3:]), pair[0]))
+    gate_pairs += [pair for pair in LOGIC_PAIRS if set(pair) <= nets]
+    pairs = MIRRORED + gate_pairs
+    nested = [pair[0] for pair in gate_pairs] + NESTED + [pair[1] for pair in reversed(gate_pairs)]
+
     spine = {}
-    for net in [n for n in reserved if n in spans] + sorted((n for n in spans if n not in reserved), key=lambda n: spans[n][0] - spans[n][1]):
+    twins = [n for n in TWIN if n in spans]
+    paired = {net for pair in gate_pairs for net in pair}
+    others = sorted((n for n in spans if n not in reserved and n not in TWIN and n not in paired), key=lambda n: spans[n][0] - spans[n][1])
+
+    # mirrored spines for each pair of trim gate nets and of latch nets, at the first free columns either side
+    for left, right in gate_pairs:
+        if left not in spans or right not in spans:
+            continue
+        span = (min(spans[left][0], spans[right][0]), max(spans[left][1], spans[right][1]))
+        xs = sorted(x for _, x in reach[left] if x is not None)
+        target = abs(round((sum(xs) / len(xs) - axis) / PITCH))
+        for step in range(0, 2 * (last - first) + 2):
+            column = max(1, target + (step + 1) // 2 * (1 if step % 2 else -1))
+            if first <= -column and column <= last and free(-column, span) and free(column, span):
+                break
+        else:
+            fail(f"no room for mirrored spines of {left} and {right}")
+        side = -1 if sum(xs) / len(xs) < axis else 1
+        for net, column_here in ((left, side * column), (right, -side * column)):
+            columns.setdefault(column_here, []).append(span)
+            spine[net] = [snap(axis + column_here * PITCH)]
+
+    for net in [n for n in reserved if n in spans] + twins + others:
         span = spans[net]
+        if net in TWIN:
+            for column in (-TWIN[net], TWIN[net]):
+                if not first <= column <= last or (abs(column) > 2 * len(MIRRORED) + 3 and not free(column, span)):
+                    fail(f"no room for the twin spines of {net} at columns {TWIN[net]} either side")
+                columns.setdefault(column, []).append(span)
+            spine[net] = [snap(axis + side * TWIN[net] * PITCH) for side in (-1, 1)]
+            continue
         if net in reserved:
             column = reserved[net]
         else:
@@ -562,9 +686,10 @@ def wire_slice(layout, rows, width, axis, circuit, index):
             else:
                 fail(f"no room for a spine of {net}")
         columns.setdefault(column, []).append(span)
-        spine[net] = snap(axis + column * PITCH)
+        spine[net] = [snap(axis + column * PITCH)]
 
     # pack the rails of each band left to right
+    stubs, exposure = {}, {}
     for number, band in enumerate(bands):
         if band["side"] == "tie":
             continue
@@ -574,14 +699,14 @@ def wire_slice(layout, rows, width, axis, circuit, index):
         intervals = {}
         for net, points in xs.items():
             if net in spine:
-                points = points + [spine[net]]
+                points = points + spine[net]
             x0, x1 = min(points) - PAD, max(points) + PAD
             if x1 - x0 < 0.8:
                 x0, x1 = (x0 + x1) / 2 - 0.4, (x0 + x1) / 2 + 0.4
             intervals[net] = (x0, x1)
 
         # give both nets of a matched pair one span, mirrored about the axis
-        for left, right in MIRRORED + [(CENTRE, CENTRE)]:
+        for left, right in pairs + [(CENTRE, CENTRE)]:
             spans_here = [intervals[n] if n == left else (2 * axis - intervals[n][1], 2 * axis - intervals[n][0])
                           for n in (left, right) if n in intervals]
             if spans_here:
@@ -589,11 +714,50 @@ def wire_slice(layout, rows, width, axis, circuit, index):
                 for net in {left, right} & set(intervals):
                     intervals[net] = (x0, x1) if net == left else (2 * axis - x1, 2 * axis - x0)
 
-        # nest the matched rails innermost, every other track, in alternate order from band to band
-        order = [net for net in NESTED if net in intervals]
-        if number % 2:
-            order.reverse()
+        # nest the matched rails innermost, every other track; each pair takes its two places in the
+        # order that keeps its stubs, and the run of the outermost rail beside the other nets' rails,
+        # summed over the bands so far, nearest equal between its two nets
+        # a band that nests a matched pair on two tracks gets a ground rail beyond them, so that its
+        # outermost rail faces a quiet net and no neighbour's edge such as SAE
+        nest = [intervals[net] for pair in MIRRORED if pair[0] in intervals and pair[1] in intervals
+                and intervals[pair[0]][1] + 0.25 > intervals[pair[1]][0] for net in pair]
+        if nest and "VSS" not in intervals and "VDD" not in intervals and "VSS" in spine:
+            points = [x for span in nest for x in span] + spine["VSS"]
+            intervals["VSS"] = (min(points), max(points))
+
+        # a pair whose two rails lie on either side of the axis shares one track, as a mirror image
+        shared = {pair[1]: pair[0] for pair in pairs
+                  if pair[0] in intervals and pair[1] in intervals and intervals[pair[0]][1] + 0.25 <= intervals[pair[1]][0]}
+        order = [net for net in nested if net in intervals and net not in shared]
+        counts = {net: len(points) for net, points in xs.items()}
+        outermost = len(order) - 1
+        fixed = rows[band["row"]].nest if band["side"] == "sd" else None
+        if fixed:
+            if set(fixed) != set(order):
+                fail(f"the fixed rail order {fixed} does not hold the band's matched nets {order}")
+            order = list(fixed)
+        for pair in pairs:
+            places = [order.index(net) for net in pair if net in order]
+            if len(places) < 2:
+                continue
+
+            def cost(first, second):
+                stub = stubs.get(pair, 0) + SPACED * (counts[pair[0]] * first - counts[pair[1]] * second)
+                run = exposure.get(pair, 0.0)
+                run += (intervals[pair[0]][1] - intervals[pair[0]][0]) * ((first == outermost) - (second == outermost))
+                return stub, run, 0.015 * PITCH * abs(stub) + 0.04 * abs(run)
+
+            if fixed:
+                stubs[pair], exposure[pair] = cost(*places)[:2]
+                continue
+            inner, outer = sorted(places)
+            kept, swapped = cost(inner, outer), cost(outer, inner)
+            if swapped[2] < kept[2]:
+                order[inner], order[outer] = order[outer], order[inner]
+                kept = swapped
+            stubs[pair], exposure[pair] = kept[0], kept[1]
         track = {net: (SPACED * position, *intervals[net]) for position, net in enumerate(order)}
+        track.update({right: (track[left][0], *intervals[right]) for right, left in shared.items()})
         ends = [math.inf] * (SPACED * len(order))
         for net in sorted((n for n in intervals if n not in track), key=lambda n: intervals[n]):
             x0, x1 = intervals[net]
@@ -662,7 +826,7 @@ def wire_slice(layout, rows, width, axis, circuit, index):
     # draw spines on Metal3, with a via at each rail of their net
     flat = Canvas(layout, cell)
     ends = {}
-    for net, x in spine.items():
+    for net, x in [(net, x) for net, xs in spine.items() for x in xs]:
         ys = []
         for band in bands:
             if band["side"] == "tie":
@@ -682,7 +846,7 @@ def wire_slice(layout, rows, width, axis, circuit, index):
             else:
                 high = height
         flat.box(METAL[3], x - PAD, low, x + PAD, high)
-        ends[net] = (x, low if net in bottom_ports else high)
+        ends.setdefault(net, []).append((x, low if net in bottom_ports else high))
 
     unrouted = [net for net in ports if net not in ends]
     if unrouted:
@@ -708,10 +872,12 @@ def main():
         cell, width, height, ends = build_slice(layout, kit, slice_circuit, index)
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(snap(x)), 0)))
         for local, outer in zip(slice_circuit["ports"], nodes):
-            spine_x, spine_y = ends[local]
             if local in shared:
-                buses.setdefault(outer, []).append(x + spine_x)
+                buses.setdefault(outer, []).extend(x + spine_x for spine_x, _ in ends[local])
             else:
+                if len(ends[local]) > 1:
+                    fail(f"the port {local} has more than one spine but is not joined above the slices")
+                spine_x, spine_y = ends[local][0]
                 ports.append((outer, x + spine_x, spine_y))
         x += width
     core_width = x

@@ -33,8 +33,10 @@ XP5 dn SAE VDD VDD sg13_lv_pmos w=0.5u l=0.26u ng=1
 XP74 tail SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 * Equalizers: the reset devices alone left outp and outn 4 to 14 mV apart 2 ns after a
 * decision, which the next strobe took as an offset toward the last decision.
-XP75 outp SAE outn VDD sg13_lv_pmos w=1u l=0.26u ng=1 $ shorts outp to outn in reset; its charge at turn-off goes to both sides
-XP76 dp SAE dn VDD sg13_lv_pmos w=1u l=0.26u ng=1 $ the same for dp and dn, whose reset the trim fingers load unequally at +-31
+XP75 outp SAE outn VDD sg13_lv_pmos w=0.5u l=0.26u ng=1 $ shorts outp to outn in reset; its charge at turn-off goes to both sides
+XP81 outn SAE outp VDD sg13_lv_pmos w=0.5u l=0.26u ng=1 $ XP75's mirror half, so the drawn row is mirrored about the pair's axis
+XP76 dp SAE dn VDD sg13_lv_pmos w=0.5u l=0.26u ng=1 $ the same for dp and dn, whose reset the trim fingers load unequally at +-31
+XP82 dn SAE dp VDD sg13_lv_pmos w=0.5u l=0.26u ng=1 $ XP76's mirror half
 
 * output buffers, equal latch loads in either SR state
 XP6 seti outn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ threshold near VDD/2, above the 0.44 V to which both outputs dip

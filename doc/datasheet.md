@@ -66,16 +66,17 @@ The split at a nonzero trim code differs between the two data values, because th
 
 ![Sense core layout](sense_core_layout.png)
 
-The core holds four slices in 188.93 by 205.07 um (38,744 um2). In the same CI run, `signoff run signoff/sense_core.toml` passed the core's DRC, LVS and extraction, and gave:
+The core holds four slices in 127.02 by 260.60 um (33,100 um2). Each slice has its input pair between two trim rows, each trim row with its own switch rows beside it, the latch, reset and output rows above, and the select logic at the top edge. The inputs enter from the bottom edge and SO leaves at the top. The figures below come from `signoff run signoff/sense_core.toml` of 2026-12-25 on the layout script of this release, which passed the core's DRC, LVS and extraction. They are from the extracted core, with the colmux as a schematic, and the macro's own figures above still come from the schematic core.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| Load of a slice input in reset at 10 MHz, codes 0, +31 and -31, drawn core (fF) | 100 to 483 | | | spread at most 5 %, missed: 383 to 387 % |
-| Trim range on each side, drawn core extracted with the colmux as a schematic (mV) | 112 to 114 | 81 to 85 | no value | at least 40; the ff search found no flip at code -31 |
-| Largest distance from N+ outside NWell to a substrate tie (um) | 10.045 | | | at most 20 |
+| Load of a slice input in reset at 10 MHz, codes 0, +31 and -31 (fF) | 87 to 192 | 88 to 193 | 87 to 191 | spread at most 5 %, missed: 119 to 120 % |
+| Trim range on each side (mV) | 63.7 to 65.3 | no value | 94.6 to 96.0 | at least 40; the ss search stops at code 0, where SO is still switching at the read time |
+| Offset at code 0, no mismatch (mV) | 0.09 to 0.16 | | 0.34 to 0.47 | none |
+| Largest distance from N+ outside NWell to a substrate tie (um) | 13.555 | | | at most 20 |
 | Smallest margin beside a wide line, Metal1 to TopMetal2 (um) | 0.16 | | | at least 0 |
 
-The input loads at ss and ff are not given, because the bench reports only their spread there. The layout figures are distances in the drawing and do not move with the corner.
+The layout figures are distances in the drawing and do not move with the corner.
 
 ## Drift of a code found at typical
 

@@ -161,6 +161,12 @@ The resized slice gives an offset sigma of 4.43 mV for slice 0 over the 30 sampl
 
 **The drawn trim gates load the inputs by hundreds of femtofarads.** The input_load bench (small signal at 10 MHz, slices in reset, `signoff sim signoff/sense_core.toml input_load --corner tt`) gives 347 to 483 fF on an input that carries trim halves and 100 fF on one that carries none on the drawn core, against 41 to 113 fF on the schematic. Each half's gate net runs from its switch in the strip at the slice's edge to fingers in all four quadrants of the trim array, and in slice 0 those nets carry 48 to 79 fF of wiring each (SA_P0 itself 62 fF), all of it on the input while the half is on. The trim array and its switches must sit together about the pair before the macro can take the drawn core. An extraction of the same drawing (`signoff extract signoff/sense_core.toml sense_core`, commit 896dd09) shows where it goes: in slice 0 the weight-1 gate nets carry as much wiring as the weight-16 ones (37 to 62 fF), because every gate net has a Metal3 spine from the strip across the pair, and most of it is coupling between neighbouring spines rather than to the supplies, up to 34.6 fF between gbn2 and gan2 and 20.2 fF between gap0, a half of SA_P, and gan2, a half of SA_N, so that at some codes the two inputs of a slice are coupled through the trim wiring. The nominal drawn core also has an offset of its own: at code 0 and tt, the trim_ends run of the CI run of commit 896dd09 finds every slice of the extracted core flipping at 12.6 to 12.7 mV in input terms, with an input gain of 0.228, where the schematic core flips at 0.002 mV with a gain of 0.472 (`signoff sim signoff/sense_core.toml trim_ends --corner tt --schematic`, same commit). The same extraction shows the latch nets of every slice unequal: outp carries 31.5 fF and outn 27.1 fF, dp 42.6 fF and dn 43.9 fF, outp couples 6.2 fF to dn where outn couples 4.4 fF to dp, and SAE couples 1.1 fF to SA_N and 0.05 fF to SA_P. Which of these, or the trim wiring, sets the offset has not been separated; the mirrored routing of the matched nets must hold these within a few per cent before the macro takes the drawn core. A spine that carries an input only while its half is on cannot be shielded into a constant load; the switches have to stand beside the fingers they serve, one set for each quadrant, so that the long runs carry the select signals and each input reaches its fingers over a few micrometres.
 
+**The redrawn core's offset came from its wiring, not its devices.** The trim array was redrawn with each gate net in one trim row beside its own switches (the plan's changes, Drawn sense core). The nominal offset at code 0 and tt was then measured after each step of the drawing with the offset search of `benches/sense_offset.py` (15 strobes at 100 MHz on the extracted core with the colmux as a schematic, at first with `signoff sim signoff/sense_core.toml trim_ends --corner tt` and then by hand outside signoff on copies of the extracted netlist), and it moved from 9.2 mV with the switches beside their rows to 16 to 23 mV as SAE, the equalizers and the stub lengths were made symmetric one at a time. The same extracted core with every capacitor removed gave -0.02 mV, so the devices are matched and the offset comes from the wiring alone. Adding to each extracted coupling of dp, outp and SA_P the difference to its mirror image left 11 mV, because the trim gate nets were not mirror images of each other (gap4 29 fF against gan4 23 fF), their rails being packed left to right with the other nets. Pairing the gate nets and the SR latch's nets with mirrored spines, letting a pair whose rails lie on either side of the axis share one track, and a ground rail beyond every stacked matched pair brought the offset to 5.4 mV. What remained was the latch's cross coupling (outp to dp 3.2 fF against outn to dn 4.0 fF). Making those two couplings equal in the netlist alone gave 0.8 mV. Of the rail orders tried in the latch NMOS row and the reset row, one gave 0.3 mV, and the layout script now fixes it. In `signoff run signoff/sense_core.toml` of 2026-12-25 on the final drawing the nominal offsets at code 0 are 0.09 to 0.16 mV at tt and 0.34 to 0.47 mV at ff, where the earlier drawing gave 12.7 mV at tt.
+
+**The drawn core is too slow for the macro's strobe bench.** Trial runs of the macro's benches at tt with the core's layout key, on a copy of arksense.toml, show why the macro does not take the drawn core yet. In the strobe bench a slice's latch resolves 1.13 to 1.16 ns after SAE and SO 1.43 to 1.71 ns after it, past the bench's sampling time, so a right decision is counted wrong. After each code change the inputs, which the bench drives through 10 kohm, are still 0.2 to 0.65 V low at the strobe, because the gate nets switched onto them share their charge with 140 fF of input. The read bench meets access (2.83 to 3.10 ns) but its split reaches 205 mV, above the row's 180 mV, since the replica still carries the schematic's estimate of an input. The causes are the wiring on dp and dn (48 to 51 fF) and on the inputs, so the trim array must be drawn more compactly and the replica fitted to the drawn input.
+
+**The select strip above the outputs loaded SO by three times.** With the select logic moved to the top edge, SO's spine ran past the select rows beside the spines of TRIM4 and tsb and carried 31.7 fF in place of 9.0 fF. The trim search at ss then sampled SO half way (0.656 V) and failed. SO now leaves on the axis above the tail's spine, with 8.5 fF.
+
 ## Trim codes over corners
 
 **A code found at typical misses the trimmed offset at ff.** Applied at ss and ff with the same mismatch draw, the codes that `trim_ctrl` found at tt give at most 2.51 mV at ss and 5.22 mV at ff (`make drift`'s script on the build of the CI run of commit 896dd09, schematic), where 3 mV is the row. The codes are small (-2 to +3) and the worst slices sit at code 0 or -1, so the cause is the untrimmed offset moving with process, supply and temperature, not the step. The fix is in the use: the datasheet has the part run `trim_ctrl` at its operating condition, at power-up, where the codes found at the corner itself meet the row.

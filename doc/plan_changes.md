@@ -27,3 +27,9 @@ Pull-down 0.30/0.13 um, pull-up 0.15/0.30 um, access 0.15/0.70 um. The long acce
 Every input of the read and pattern benches changes 0.3 ns after the rising edge. The read bench ends with four trim strobes of the macro at codes +31 and -31 with CE low and WE high, the first after a write on whose falling edge TRIM_EN rises, and reads that word back afterwards at code 0. Four reads at trim codes +31 and -31 check the split and access with one side of every slice loaded more than the other. An address bench writes each row's number to column address 0 and reads it back.
 
 Two benches of the project's own stand beside the plan's. `strobe` in the macro's configuration runs the block deck `benches/blocks/sense_strobe.sp` (six strobes of the mux and sense core at codes 0, +31 and -31 with 5 mV across the bitlines) at every corner, with the row strobe_decisions; it is the short bench that the planted sizing slip must fail. `input_load` in the core's configuration measures each input's load at codes 0, +31 and -31 with a small signal, slices in reset, on the drawn core, with the row input_load (spread at most 5 %), the plan's "constant over the code within 5 %".
+
+## Drawn sense core
+
+The trim array and its switches are drawn together, not with the switches in a strip at the slice's edge. The a halves of every weight (gates gap and gan) form the trim row above the input pair and the b halves (gbp and gbn) the row below it, each half split evenly left and right of the pair's axis, so that each half's centroid lies on that axis and a weight's two halves centre on the pair. Each trim row has its own switch rows beside it, with the P input's switches left of the axis and the N input's mirrored to the right, so that a gate net stays within one row and its switch. The select logic stands in a strip at the top edge of the slice, and its outputs, which are static in a read, run the slice's height. The inputs enter from the bottom edge, where the column mux stands, so no input spine passes the latch, output or select rows.
+
+Every matched net has a mirror image: SAE has two spines mirrored about the axis, the trim gate nets and the SR latch's nets pair up with mirrored spines, a pair whose rails lie on either side of the axis shares one track, and a band that stacks a matched pair gets a ground rail beyond it. The equalizers between outp and outn and between dp and dn are each split into two mirrored halves of 0.5 um, in the schematic too, so the reset row is its own mirror image. The rails of the latch NMOS row and of the reset row take fixed orders, which the extraction showed to cancel the latch's remaining cross coupling.
