@@ -151,6 +151,8 @@ The resized slice gives an offset sigma of 4.43 mV for slice 0 over the 30 sampl
 
 **Load twins turned the trim round.** To hold each input's load over the code, each trim half got a twin of its gate area that a switch puts on the input the half leaves (doc/attempts, bitline_split 1 to 3). With the twins' channels on the tail, the split stopped moving with the code but fell by about 30 % under the added switches, and the reads at codes +31 and -31 followed the trim's sign at ss. With the channels at VDD and the halves' NMOS switches removed, the split at ff held 105 to 110 mV at every code, but the trim range on the schematic core went to -18.4, -3.6 and 17.5 mV at ss, tt and ff, and every trim strobe at ss decided against its code. The gate-switched trim depends on the tail's fall coupling into the inputs unequally, so an input load that is the same at every code takes part of the trim away. The slice was put back; a trim whose coupling does not follow the code is a change of the trim (see trim_step).
 
+**The trimmed offset misses at ff after the equalizer split.** In the CI run of commit bebcba2 the codes that trim_ctrl found at ff leave 3.37 and 3.00 mV in two of twenty slices (schematic), where the runs before gave at most 2.59 mV. The split of the equalizers into two halves changed the order of the kit's mismatch draws, so every sample holds other devices. The residual after trim lies anywhere up to one step, and the step at ff is up to 3.42 mV, so a sample near a full step misses. The row waits for the biased tail, which holds the step (see trim_step).
+
 ## Drawn sense core
 
 **Every slice decided 0.** In the first drawing the trim fingers' drains joined dp and dn over long runs, which gave 73 fF on each, outp and outn differed by 1.8 fF, SA_P and SA_N by 13 fF, and SAE coupled to SA_N alone. Extracted, every slice decided 0 with more than 50 mV at its inputs. The matched nets were then mirrored about each slice's axis on their own spines, which brought dp and dn to 35.5 and 35.8 fF, outp and outn to 11.7 and 10.4 fF and SA_P and SA_N within 1.1 %, and the nominal offset at code 0 to -0.1 to -0.3 mV. Under mismatch the extracted offsets are still two to three times the schematic's, in one sample of two every slice still decides 0, and the trim range is 98 mV a side, so the macro's benches keep the schematic core until the trim array is drawn compactly about the pair.
