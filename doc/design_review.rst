@@ -205,8 +205,9 @@ schematic simulation.
      - The trimmed residual of up to one step plus memory reaches 3.6 mV at the ff step.
      - Serious
      - The trimmed offset is reported as the worse of the offsets after a 1 and after a 0. In the CI run of
-       commit dd08eeb it is at most 2.59 mV (ff) and the row is met on the schematic, though the step at ff
-       (2.53 to 3.44 mV) is still above 2.2 mV and the step row stays pending.
+       commit dd08eeb it was at most 2.59 mV (ff), but the step at ff (2.53 to 3.44 mV) is still above
+       2.2 mV, and in the CI run of commit bebcba2, with another mismatch draw, two slices at ff kept 3.00
+       and 3.37 mV. Both rows are pending until the biased tail holds the step.
      - ``offset_trimmed``, ``slice_memory``
    * - F9
      - Extraction loads the sensed input and not the replica, which takes the ss split below 60 mV.
