@@ -213,7 +213,7 @@ schematic simulation.
      - Extraction loads the sensed input and not the replica, which takes the ss split below 60 mV.
      - Serious
      - Not fixed: the drawn core is judged in its own configuration only. Its input load is measured over
-       the code (87 to 192 fF at tt on the redrawn core, 41 to 113 fF on the schematic); load twins were
+       the code (87 to 191 fF at tt on the drawn core of 2026-12-25, 41 to 113 fF on the schematic); load twins were
        tried and put back, and the replica's copy of a slice input is not built. Listed as
        ``sense_core:spec:input_load``, ``replica_input_copy`` and ``core_extracted_in_macro``.
      - ``input_load`` in ``sense_core.toml`` (drawn core, tt, ss and ff); ``bitline_split`` at codes 0 and
@@ -227,7 +227,7 @@ schematic simulation.
      - The kit's LU.b check passes an N+ area that reaches past 20 um from a tie.
      - Serious
      - ``scripts/layout_rules.py`` measures the largest N+ distance and the wide-line space margins on the
-       drawn core, with unit tests on shapes of known answer (13.6 um and 0.16 um on the redrawn core).
+       drawn core, with unit tests on shapes of known answer (12.5 um and 0.16 um on the drawn core of 2026-12-25).
      - ``nplus_tie_distance`` and ``wide_line_space`` in ``sense_core.toml``
    * - L1
      - The input pair's common centroid maps each finger onto the same input under a left-right mirror,
@@ -236,16 +236,16 @@ schematic simulation.
        a step of fixed offset, 1.1 mV at ss and 2.75 mV at ff, and rail orders tuned at one corner may not
        cancel it at the others.
      - Serious
-     - Not fixed. On the redrawn core, extracted with no mismatch, the offset at code 0 is 0.09 to
-       0.16 mV at tt and 0.34 to 0.47 mV at ff, and the ss run stops before code 0
-       (``sense_core:spec:trim_range/schematic``), while dp and dn carry 51.0 and 47.6 fF. One symmetry
-       for the whole slice (the pair as A B A B over B A B A) is the fix named for the next drawing.
+     - Not fixed. On the drawn core of ``signoff run signoff/sense_core.toml`` of 2026-12-25, extracted
+       with no mismatch, the offset at code 0 is -0.42 mV at tt, -0.59 to -0.60 mV at ss and 0.03 mV at
+       ff, while dp and dn carry 50.8 and 47.4 fF. One symmetry for the whole slice (the pair as
+       A B A B over B A B A) is the fix named for the next drawing.
      - The code-0 offsets of ``trim_ends`` in ``sense_core.toml`` at tt, ss and ff
    * - L2
      - The constant-load parts and the replica's copy of a slice input have no place in the redrawn core,
        so at code +31 ten gate nets load one input only and the replica follows neither.
      - Serious
-     - Not fixed: the redrawn core's input is 140 to 144 fF at code 0 and 87 to 193 fF at +-31. Listed as
+     - Not fixed: the drawn core's input is 139 to 143 fF at code 0 and 87 to 191 fF at +-31. Listed as
        ``sense_core:spec:input_load``, ``replica_input_copy`` and ``core_extracted_in_macro``.
      - ``input_load`` in ``sense_core.toml``; ``bitline_split`` at codes 0 and +-31
    * - L3

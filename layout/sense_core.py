@@ -35,7 +35,7 @@ CENTRE = "tail"
 # nets of the SR latch and output stage that are each other's mirror images, left one first
 LOGIC_PAIRS = [("seti", "clri"), ("ns1", "nc1"), ("qb", "q"), ("nqb", "nq")]
 # nets with two spines mirrored about the axis, at these columns, so that they couple alike to both sides
-TWIN = {"SAE": 27}
+TWIN = {"SAE": 32}
 NESTED = [pair[0] for pair in MIRRORED] + [CENTRE] + [pair[1] for pair in reversed(MIRRORED)]
 
 
@@ -460,7 +460,8 @@ def build_slice(layout, kit, circuit, index):
 
     # set the slice width and axis
     margin = 1.2
-    width = snap(max(2 * trim_side + 0.6, max(length(items) for items in fixed)) + 2 * margin)
+    # four spare spine columns a side keep the columns beside SAE's twin spines clear
+    width = snap(max(2 * trim_side + 0.6, max(length(items) for items in fixed)) + 2 * margin + 8 * PITCH)
     axis = snap(width / 2)
 
     def trim_row(vertical, flip):
@@ -672,6 +673,10 @@ def wire_slice(layout, rows, width, axis, circuit, index):
                 if not first <= column <= last or (abs(column) > 2 * len(MIRRORED) + 3 and not free(column, span)):
                     fail(f"no room for the twin spines of {net} at columns {TWIN[net]} either side")
                 columns.setdefault(column, []).append(span)
+                # and two columns either side stay clear along its run: select spines beside it coupled
+                # 31 fF each to SAE in every slice, and one column away still 8 fF
+                for beside in (column - 2, column - 1, column + 1, column + 2):
+                    columns.setdefault(beside, []).append(span)
             spine[net] = [snap(axis + side * TWIN[net] * PITCH) for side in (-1, 1)]
             continue
         if net in reserved:

@@ -70,26 +70,26 @@ XP12 SO qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XN11 SO qb VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 
 * sign
-XP13 tsb TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN12 tsb TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP13 tsb TS VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 $ drives the sign inputs of all five xsn NANDs, 7.2 um of gate, and 51 fF of wire
+XN12 tsb TS VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
 
 * weight 1 select
-XP14 ysn0 T0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP15 ysn0 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN13 ysn0 T0 nys0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN14 nys0 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP16 xsn0 T0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP17 xsn0 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN15 xsn0 T0 nxs0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN16 nxs0 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP18 bn0 ysn0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN17 bn0 ysn0 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
-XP19 ap0 bn0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN18 ap0 bn0 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
-XP20 bp0 xsn0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN19 bp0 xsn0 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
-XP21 an0 bp0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN20 an0 bp0 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+XP14 ysn0 T0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ fanout near 3 into the 4 um inverter
+XP15 ysn0 TS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN13 ysn0 T0 nys0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XN14 nys0 TS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XP16 xsn0 T0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XP17 xsn0 tsb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN15 xsn0 T0 nxs0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XN16 nxs0 tsb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XP18 bn0 ysn0 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 $ every select inverter drives 66 to 121 fF of wire from the select strip to the switch rows on the drawn core; 0.3u/0.2u left a code change half-done 2 ns later, with a switch and its pull-down both partly on
+XN17 bn0 ysn0 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
+XP19 ap0 bn0 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN18 ap0 bn0 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
+XP20 bp0 xsn0 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN19 bp0 xsn0 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
+XP21 an0 bp0 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN20 an0 bp0 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
 
 * weight 1 halves, gates switched to the input or to ground
 XN21 dp gap0 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1 $ half unit, one device a finger keeps the fringe per unit equal
@@ -110,22 +110,22 @@ XP25 INN ap0 gbn0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XN32 gbn0 ap0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * weight 2 select
-XP26 ysn1 T1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP27 ysn1 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN33 ysn1 T1 nys1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN34 nys1 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP28 xsn1 T1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP29 xsn1 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN35 xsn1 T1 nxs1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN36 nxs1 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP30 bn1 ysn1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN37 bn1 ysn1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-XP31 ap1 bn1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN38 ap1 bn1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-XP32 bp1 xsn1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN39 bp1 xsn1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-XP33 an1 bp1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN40 an1 bp1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XP26 ysn1 T1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XP27 ysn1 TS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN33 ysn1 T1 nys1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XN34 nys1 TS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XP28 xsn1 T1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XP29 xsn1 tsb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN35 xsn1 T1 nxs1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XN36 nxs1 tsb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XP30 bn1 ysn1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN37 bn1 ysn1 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
+XP31 ap1 bn1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN38 ap1 bn1 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
+XP32 bp1 xsn1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN39 bp1 xsn1 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
+XP33 an1 bp1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN40 an1 bp1 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
 
 * weight 2 halves, gates switched to the input or to ground
 XN41 dp gap1 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
@@ -150,22 +150,22 @@ XP37 INN ap1 gbn1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XN56 gbn1 ap1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * weight 4 select
-XP38 ysn2 T2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP39 ysn2 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN57 ysn2 T2 nys2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN58 nys2 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP40 xsn2 T2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP41 xsn2 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN59 xsn2 T2 nxs2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN60 nxs2 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP42 bn2 ysn2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XN61 bn2 ysn2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XP43 ap2 bn2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XN62 ap2 bn2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XP44 bp2 xsn2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XN63 bp2 xsn2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XP45 an2 bp2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XN64 an2 bp2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XP38 ysn2 T2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XP39 ysn2 TS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN57 ysn2 T2 nys2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XN58 nys2 TS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XP40 xsn2 T2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XP41 xsn2 tsb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN59 xsn2 T2 nxs2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XN60 nxs2 tsb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XP42 bn2 ysn2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN61 bn2 ysn2 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
+XP43 ap2 bn2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN62 ap2 bn2 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
+XP44 bp2 xsn2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN63 bp2 xsn2 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
+XP45 an2 bp2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN64 an2 bp2 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
 
 * weight 4 halves, gates switched to the input or to ground
 XN65 dp gap2 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
@@ -198,14 +198,14 @@ XP49 INN ap2 gbn2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XN88 gbn2 ap2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * weight 8 select
-XP50 ysn3 T3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP51 ysn3 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN89 ysn3 T3 nys3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN90 nys3 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP52 xsn3 T3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP53 xsn3 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN91 xsn3 T3 nxs3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN92 nxs3 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP50 ysn3 T3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XP51 ysn3 TS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN89 ysn3 T3 nys3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XN90 nys3 TS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XP52 xsn3 T3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XP53 xsn3 tsb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN91 xsn3 T3 nxs3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XN92 nxs3 tsb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XP54 bn3 ysn3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
 XN93 bn3 ysn3 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
 XP55 ap3 bn3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
@@ -262,14 +262,14 @@ XP61 INN ap3 gbn3 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
 XN136 gbn3 ap3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 
 * weight 16 select
-XP62 ysn4 T4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP63 ysn4 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN137 ysn4 T4 nys4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN138 nys4 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP64 xsn4 T4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP65 xsn4 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN139 xsn4 T4 nxs4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN140 nxs4 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP62 ysn4 T4 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XP63 ysn4 TS VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XN137 ysn4 T4 nys4 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XN138 nys4 TS VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XP64 xsn4 T4 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XP65 xsn4 tsb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XN139 xsn4 T4 nxs4 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XN140 nxs4 tsb VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 XP66 bn4 ysn4 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
 XN141 bn4 ysn4 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=1
 XP67 ap4 bn4 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1

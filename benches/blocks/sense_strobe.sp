@@ -31,7 +31,7 @@ VLOW low_in 0 0
 XSAE SAE sae_in vstim 0 sg13g2_buf_4
 XPCH pch_n pch_in vstim 0 sg13g2_buf_1
 XMAG mag mag_in vstim 0 sg13g2_buf_4
-XSIGN sign sign_in vstim 0 sg13g2_buf_1
+XSIGN sign sign_in vstim 0 sg13g2_buf_4 $ the sign pins of four slices, 11 um of gate each
 XLOW low low_in vstim 0 sg13g2_buf_1
 
 * bitlines of the selected columns, through a source impedance

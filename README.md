@@ -27,7 +27,7 @@ Arksense is a 64-word by 4-bit (16 x 16 bit) synchronous single-port SRAM hard m
 
 The tables below are the ones that `signoff run` writes (`build/signoff/arksense/spec/table.md` and `build/signoff/sense_core/spec/table.md`), from the whole CI run recorded in `doc/signoff_run.md` (commit dd08eeb, 2026-12-24). Rows that are not met stand in `signoff/pending` with their reasons, and `doc/attempts/` records the attempts on them.
 
-The macro's rows come from transistor-level simulation of the schematic netlists with estimated wire loads, the sense core included: the core is drawn and extracted, but the macro's benches do not take its extracted netlist yet (`signoff/pending`, core_extracted_in_macro), so a row whose name says "extracted" or "with the extracted sense core" was measured on the schematic core, as its status says. No figure comes from the model, which is not built. After that run, the core's two equalizers were each split into two mirrored halves of the same total width, in the schematic as in the drawing, so the macro's figures below are those of the earlier schematic.
+The macro's rows come from transistor-level simulation of the schematic netlists with estimated wire loads, the sense core included: the core is drawn and extracted, but the macro's benches do not take its extracted netlist yet (`signoff/pending`, core_extracted_in_macro), so a row whose name says "extracted" or "with the extracted sense core" was measured on the schematic core, as its status says. No figure comes from the model, which is not built. After that run, the core's two equalizers were each split into two mirrored halves of the same total width, in the schematic as in the drawing, so the macro's figures below are those of the earlier schematic, and the core's select logic was resized for the drawn core's wiring (static in a read); the strobe bench at tt gave 0 wrong decisions on the resized schematic (`signoff sim signoff/arksense.toml strobe --corner tt`, 2026-12-25).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,13 +55,13 @@ The macro's rows come from transistor-level simulation of the schematic netlists
 | Offset after a decided 1 less the offset after a decided 0, at code 0 with 100 MHz strobes, in trim steps, extracted | at most 0.3 | 0.0208 |  | tt | 0.0014 | 0.0208 | met on the schematic |
 | Six strobes of the mux and sense core at codes 0, +31 and -31 with 5 mV across the bitlines: wrong decisions of any slice | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The drawn core's own rows (`signoff/sense_core.toml`) come from a later run than the macro's, `signoff run signoff/sense_core.toml` of 2026-12-25 on the redrawn core of this release, whose trim array stands with its switches about the pair (`doc/plan_changes.md`, Drawn sense core). Its DRC, LVS and extraction pass, input_load runs on the extracted core, the two layout rows are measured on its drawing by `scripts/layout_rules.py`, and trim_range is not measured, because the colmux has no layout. Its stand-in on the extracted core with the colmux as a schematic gives 63.7 to 65.3 mV a side at tt and 94.6 to 96.0 mV at ff, and no value at ss, where the search stops (`signoff/pending`).
+The drawn core's own rows (`signoff/sense_core.toml`) come from a later run than the macro's, `signoff run signoff/sense_core.toml` of 2026-12-25 on the drawn core of this release, whose trim array stands with its switches about the pair (`doc/plan_changes.md`, Drawn sense core). Its DRC, LVS and extraction pass, input_load runs on the extracted core, the two layout rows are measured on its drawing by `scripts/layout_rules.py`, and trim_range is measured on the extracted core with the colmux as a schematic, because the colmux has no layout, which signoff reports as met on the schematic; it stays listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trim range on each side of zero on the drawn core, codes -31, 0 and +31 | at least 40 |  | mV |  |  |  | not measured |
-| Spread of each slice input's load over codes 0, +31 and -31, in reset, drawn core | at most 5 | 120.06 | % | ff | 119.19 | 120.06 | missed |
-| Largest distance from any point of an N+ area outside NWell to the nearest substrate tie (LU.b), drawn core | at most 20 | 13.555 | um | tt | 13.555 | 13.555 | met |
+| Trim range on each side of zero on the drawn core, codes -31, 0 and +31 | at least 40 | 45.333 | mV | ss | 45.333 | 106.66 | met on the schematic |
+| Spread of each slice input's load over codes 0, +31 and -31, in reset, drawn core | at most 5 | 119.19 | % | ff | 118.32 | 119.19 | missed |
+| Largest distance from any point of an N+ area outside NWell to the nearest substrate tie (LU.b), drawn core | at most 20 | 12.515 | um | tt | 12.515 | 12.515 | met |
 | Smallest space beside a wide line minus the space the rule requires, Metal1 to Metal5 and TopMetal2, drawn core | at least 0 | 0.16 | um | tt | 0.16 | 0.16 | met |
 
 The strobe bench (`benches/blocks/sense_strobe.sp`) strobes the colmux and sense core at codes 0, +31 and -31 with 5 mV across the bitlines, and the input-load bench (`benches/input_load.sp`) measures each slice input's capacitance at 10 MHz in reset over codes 0, +31 and -31.

@@ -66,15 +66,18 @@ The split at a nonzero trim code differs between the two data values, because th
 
 ![Sense core layout](sense_core_layout.png)
 
-The core holds four slices in 127.02 by 260.60 um (33,100 um2). Each slice has its input pair between two trim rows, each trim row with its own switch rows beside it, the latch, reset and output rows above, and the select logic at the top edge. The inputs enter from the bottom edge and SO leaves at the top. The figures below come from `signoff run signoff/sense_core.toml` of 2026-12-25 on the layout script of this release, which passed the core's DRC, LVS and extraction. They are from the extracted core, with the colmux as a schematic, and the macro's own figures above still come from the schematic core.
+The core holds four slices in 143.33 by 257.93 um (36,969 um2). Each slice has its input pair between two trim rows, each trim row with its own switch rows beside it, the latch, reset and output rows above, and the select logic at the top edge. The inputs enter from the bottom edge and SO leaves at the top. The figures below come from `signoff run signoff/sense_core.toml` of 2026-12-25 on the layout script of this release, which passed the core's DRC, LVS and extraction. They are from the extracted core, with the colmux as a schematic, and the macro's own figures above still come from the schematic core.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| Load of a slice input in reset at 10 MHz, codes 0, +31 and -31 (fF) | 87 to 192 | 88 to 193 | 87 to 191 | spread at most 5 %, missed: 119 to 120 % |
-| Trim range on each side (mV) | 63.7 to 65.3 | no value | 94.6 to 96.0 | at least 40; the ss search stops at code 0, where SO is still switching at the read time |
-| Offset at code 0, no mismatch (mV) | 0.09 to 0.16 | | 0.34 to 0.47 | none |
-| Largest distance from N+ outside NWell to a substrate tie (um) | 13.555 | | | at most 20 |
+| Load of a slice input in reset at 10 MHz, codes 0, +31 and -31 (fF) | 87 to 191 | 88 to 191 | 87 to 190 | spread at most 5 %, missed: 118.3 to 119.2 % |
+| Trim range on each side (mV) | 72.9 to 74.1 | 45.3 to 46.2 | 105.2 to 106.7 | at least 40 |
+| Offset at code 0, no mismatch (mV) | -0.42 | -0.60 to -0.59 | 0.03 | none |
+| Input gain at code 0, strobe search | 0.365 | 0.378 | 0.353 | none |
+| Largest distance from N+ outside NWell to a substrate tie (um) | 12.515 | | | at most 20 |
 | Smallest margin beside a wide line, Metal1 to TopMetal2 (um) | 0.16 | | | at least 0 |
+
+Wiring on the extracted core of that run, slice 0: dp 50.8 fF and dn 47.4 fF, outp 28.6 fF and outn 29.0 fF, the tail 61.8 fF, SA_P and SA_N 49.2 and 49.3 fF, SO 8.6 fF, and SAE 144 fF over the four slices. In trial runs of the macro's benches at tt with the drawn core (`signoff/pending`, core_extracted_in_macro), reads meet access and split, but the read power is 0.391 mW against 0.3 mW, and a strobe right after a change of sign at full code can decide wrong, so the macro's rows stay on the schematic core.
 
 The layout figures are distances in the drawing and do not move with the corner.
 
