@@ -213,7 +213,7 @@ schematic simulation.
      - Extraction loads the sensed input and not the replica, which takes the ss split below 60 mV.
      - Serious
      - Not fixed: the drawn core is judged in its own configuration only. Its input load is measured over
-       the code (87 to 191 fF at tt on the drawn core of 2026-12-25, 41 to 113 fF on the schematic); load twins were
+       the code (87 to 190 fF at tt on the drawn core of 2026-12-25, 41 to 113 fF on the schematic); load twins were
        tried and put back, and the replica's copy of a slice input is not built. Listed as
        ``sense_core:spec:input_load``, ``replica_input_copy`` and ``core_extracted_in_macro``.
      - ``input_load`` in ``sense_core.toml`` (drawn core, tt, ss and ff); ``bitline_split`` at codes 0 and
@@ -236,16 +236,18 @@ schematic simulation.
        a step of fixed offset, 1.1 mV at ss and 2.75 mV at ff, and rail orders tuned at one corner may not
        cancel it at the others.
      - Serious
-     - Not fixed. On the drawn core of ``signoff run signoff/sense_core.toml`` of 2026-12-25, extracted
-       with no mismatch, the offset at code 0 is -0.42 mV at tt, -0.59 to -0.60 mV at ss and 0.03 mV at
-       ff, while dp and dn carry 50.8 and 47.4 fF. One symmetry for the whole slice (the pair as
-       A B A B over B A B A) is the fix named for the next drawing.
+     - The pair is now drawn A B A B over B A B A, still a common centroid, so that the mirror image
+       about the axis takes each INP finger to an INN finger as it does every other matched net. In
+       ``signoff run signoff/sense_core.toml`` of 2026-12-25, extracted with no mismatch, the offset at
+       code 0 went from -0.42, -0.59 to -0.60 and 0.03 mV at tt, ss and ff (A B B A over B A A B) to
+       -0.25 to -0.26, -0.61 to -0.66 and 0.37 mV, and dp and dn still carry 50.2 and 46.8 fF, so the
+       difference left between them lies in the wiring outside the pair; not closed.
      - The code-0 offsets of ``trim_ends`` in ``sense_core.toml`` at tt, ss and ff
    * - L2
      - The constant-load parts and the replica's copy of a slice input have no place in the redrawn core,
        so at code +31 ten gate nets load one input only and the replica follows neither.
      - Serious
-     - Not fixed: the drawn core's input is 139 to 143 fF at code 0 and 87 to 191 fF at +-31. Listed as
+     - Not fixed: the drawn core's input is 139 to 143 fF at code 0 and 86 to 191 fF at +-31. Listed as
        ``sense_core:spec:input_load``, ``replica_input_copy`` and ``core_extracted_in_macro``.
      - ``input_load`` in ``sense_core.toml``; ``bitline_split`` at codes 0 and +-31
    * - L3

@@ -343,15 +343,15 @@ def build_slice(layout, kit, circuit, index):
         return Mos(kit, device["kind"], w, device["l"], fingers, device["d"], device["g"], device["s"])
 
     def matched(first, second, rows, supply, fingers=1, interdigitated=False):
-        """Letters of both devices in the order A B B A (the next row B A A B), or A B A B where the
-        mirror image about the axis must take each A to a B, with a dummy at each end."""
+        """Letters of both devices in the order A B B A (the next row B A A B), or A B A B (the next row
+        B A B A) where the mirror image about the axis must take each A to a B, with a dummy at each end."""
         if first["ng"] != second["ng"] or first["ng"] % (rows * fingers):
             fail(f"{first['name']} and {second['name']} need equal finger counts divisible by {rows * fingers}")
         letters = first["ng"] // rows // fingers
         result = []
         for row in range(rows):
             if interdigitated:
-                order = ["A" if slot % 2 == 0 else "B" for slot in range(2 * letters)]
+                order = ["A" if (slot % 2 == 0) != (row % 2 == 1) else "B" for slot in range(2 * letters)]
             else:
                 order = ["A" if (slot % 4 in (0, 3)) != (row % 2 == 1) else "B" for slot in range(2 * letters)]
             items = [island(first, 1, supply)]
@@ -527,7 +527,9 @@ def build_slice(layout, kit, circuit, index):
     tail_row = Row("n")
     centred(tail_row, [mos(tail)], axis)
     rows.append(tail_row)
-    upper, lower = matched(pair[0], pair[1], 2, "VSS", 2 if pair[0]["ng"] % 4 == 0 else 1)
+    # the pair as A B A B over B A B A: still a common centroid, and its mirror image about the axis
+    # takes each INP finger to an INN finger, as it does every other matched net of the slice
+    upper, lower = matched(pair[0], pair[1], 2, "VSS", 2 if pair[0]["ng"] % 4 == 0 else 1, interdigitated=True)
     for items, flip in ((lower, True), (upper, False)):
         row = Row("n", flip=flip)
         centred(row, items, axis)

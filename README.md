@@ -59,8 +59,8 @@ The drawn core's own rows (`signoff/sense_core.toml`) come from a later run than
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trim range on each side of zero on the drawn core, codes -31, 0 and +31 | at least 40 | 45.333 | mV | ss | 45.333 | 106.66 | met on the schematic |
-| Spread of each slice input's load over codes 0, +31 and -31, in reset, drawn core | at most 5 | 119.19 | % | ff | 118.32 | 119.19 | missed |
+| Trim range on each side of zero on the drawn core, codes -31, 0 and +31 | at least 40 | 45.164 | mV | ss | 45.164 | 106.33 | met on the schematic |
+| Spread of each slice input's load over codes 0, +31 and -31, in reset, drawn core | at most 5 | 119.63 | % | ff | 118.76 | 119.63 | missed |
 | Largest distance from any point of an N+ area outside NWell to the nearest substrate tie (LU.b), drawn core | at most 20 | 12.515 | um | tt | 12.515 | 12.515 | met |
 | Smallest space beside a wide line minus the space the rule requires, Metal1 to Metal5 and TopMetal2, drawn core | at least 0 | 0.16 | um | tt | 0.16 | 0.16 | met |
 

@@ -70,14 +70,14 @@ The core holds four slices in 143.33 by 257.93 um (36,969 um2). Each slice has i
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| Load of a slice input in reset at 10 MHz, codes 0, +31 and -31 (fF) | 87 to 191 | 88 to 191 | 87 to 190 | spread at most 5 %, missed: 118.3 to 119.2 % |
-| Trim range on each side (mV) | 72.9 to 74.1 | 45.3 to 46.2 | 105.2 to 106.7 | at least 40 |
-| Offset at code 0, no mismatch (mV) | -0.42 | -0.60 to -0.59 | 0.03 | none |
-| Input gain at code 0, strobe search | 0.365 | 0.378 | 0.353 | none |
+| Load of a slice input in reset at 10 MHz, codes 0, +31 and -31 (fF) | 87 to 190 | 87 to 191 | 86 to 190 | spread at most 5 %, missed: 118.8 to 119.6 % |
+| Trim range on each side (mV) | 72.9 to 73.9 | 45.2 to 46.1 | 105.0 to 106.3 | at least 40 |
+| Offset at code 0, no mismatch (mV) | -0.26 to -0.25 | -0.66 to -0.61 | 0.37 | none |
+| Input gain at code 0, strobe search | 0.366 | 0.379 | 0.354 | none |
 | Largest distance from N+ outside NWell to a substrate tie (um) | 12.515 | | | at most 20 |
 | Smallest margin beside a wide line, Metal1 to TopMetal2 (um) | 0.16 | | | at least 0 |
 
-Wiring on the extracted core of that run, slice 0: dp 50.8 fF and dn 47.4 fF, outp 28.6 fF and outn 29.0 fF, the tail 61.8 fF, SA_P and SA_N 49.2 and 49.3 fF, SO 8.6 fF, and SAE 144 fF over the four slices. In trial runs of the macro's benches at tt with the drawn core (`signoff/pending`, core_extracted_in_macro), reads meet access and split, but the read power is 0.391 mW against 0.3 mW, and a strobe right after a change of sign at full code can decide wrong, so the macro's rows stay on the schematic core.
+Wiring on the extracted core of that run, slice 0: dp 50.2 fF and dn 46.8 fF, outp 28.6 fF and outn 29.0 fF, the tail 61.5 fF, SA_P and SA_N 48.8 and 49.0 fF, SO 8.6 fF, and SAE 144 fF over the four slices. In trial runs of the macro's benches with the drawing of commit 285ed56 (`signoff/pending`, core_extracted_in_macro), reads at tt meet access and split, but the read power at tt is 0.391 mW against 0.3 mW, access at ss reaches 3.95 ns against 3.5 ns, and reads at codes +31 and -31 end wrong at ff, so the macro's rows stay on the schematic core.
 
 The layout figures are distances in the drawing and do not move with the corner.
 
