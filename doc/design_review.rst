@@ -213,7 +213,7 @@ schematic simulation.
      - Extraction loads the sensed input and not the replica, which takes the ss split below 60 mV.
      - Serious
      - Not fixed: the drawn core is judged in its own configuration only. Its input load is measured over
-       the code (87 to 190 fF at tt on the drawn core of 2026-12-25, 41 to 113 fF on the schematic); load twins were
+       the code (87 to 190 fF at tt on the extracted drawn core in ``signoff run signoff/sense_core.toml`` of 2026-12-25, 41 to 113 fF on the schematic); load twins were
        tried and put back, and the replica's copy of a slice input is not built. Listed as
        ``sense_core:spec:input_load``, ``replica_input_copy`` and ``core_extracted_in_macro``.
      - ``input_load`` in ``sense_core.toml`` (drawn core, tt, ss and ff); ``bitline_split`` at codes 0 and
@@ -227,7 +227,7 @@ schematic simulation.
      - The kit's LU.b check passes an N+ area that reaches past 20 um from a tie.
      - Serious
      - ``scripts/layout_rules.py`` measures the largest N+ distance and the wide-line space margins on the
-       drawn core, with unit tests on shapes of known answer (12.5 um and 0.16 um on the drawn core of 2026-12-25).
+       drawn core, with unit tests on shapes of known answer (12.5 um and 0.16 um on the drawn core in ``signoff run signoff/sense_core.toml`` of 2026-12-25).
      - ``nplus_tie_distance`` and ``wide_line_space`` in ``sense_core.toml``
    * - L1
      - The input pair's common centroid maps each finger onto the same input under a left-right mirror,
@@ -247,7 +247,8 @@ schematic simulation.
      - The constant-load parts and the replica's copy of a slice input have no place in the redrawn core,
        so at code +31 ten gate nets load one input only and the replica follows neither.
      - Serious
-     - Not fixed: the drawn core's input is 139 to 143 fF at code 0 and 86 to 191 fF at +-31. Listed as
+     - Not fixed: the extracted drawn core's input is 139 to 143 fF at code 0 and 86 to 191 fF at +-31
+       (``signoff run signoff/sense_core.toml`` of 2026-12-25). Listed as
        ``sense_core:spec:input_load``, ``replica_input_copy`` and ``core_extracted_in_macro``.
      - ``input_load`` in ``sense_core.toml``; ``bitline_split`` at codes 0 and +-31
    * - L3

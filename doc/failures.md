@@ -165,7 +165,7 @@ The resized slice gives an offset sigma of 4.43 mV for slice 0 over the 30 sampl
 
 **The redrawn core's offset came from its wiring, not its devices.** The trim array was redrawn with each gate net in one trim row beside its own switches (the plan's changes, Drawn sense core). The nominal offset at code 0 and tt was then measured after each step of the drawing with the offset search of `benches/sense_offset.py` (15 strobes at 100 MHz on the extracted core with the colmux as a schematic, at first with `signoff sim signoff/sense_core.toml trim_ends --corner tt` and then by hand outside signoff on copies of the extracted netlist), and it moved from 9.2 mV with the switches beside their rows to 16 to 23 mV as SAE, the equalizers and the stub lengths were made symmetric one at a time. The same extracted core with every capacitor removed gave -0.02 mV, so the devices are matched and the offset comes from the wiring alone. Adding to each extracted coupling of dp, outp and SA_P the difference to its mirror image left 11 mV, because the trim gate nets were not mirror images of each other (gap4 29 fF against gan4 23 fF), their rails being packed left to right with the other nets. Pairing the gate nets and the SR latch's nets with mirrored spines, letting a pair whose rails lie on either side of the axis share one track, and a ground rail beyond every stacked matched pair brought the offset to 5.4 mV. What remained was the latch's cross coupling (outp to dp 3.2 fF against outn to dn 4.0 fF). Making those two couplings equal in the netlist alone gave 0.8 mV. Of the rail orders tried in the latch NMOS row and the reset row, one gave 0.3 mV, and the layout script now fixes it. In `signoff run signoff/sense_core.toml` of 2026-12-25 on the final drawing the nominal offsets at code 0 are 0.09 to 0.16 mV at tt and 0.34 to 0.47 mV at ff, where the earlier drawing gave 12.7 mV at tt.
 
-**The drawn core was too slow for the macro's strobe bench.** Trial runs of the macro's benches at tt with the core's layout key, on a copy of arksense.toml, first showed a slice's latch resolving 1.13 to 1.16 ns after SAE and SO 1.43 to 1.71 ns after it, past the bench's sampling time, and the inputs 0.2 to 0.65 V low at strobes after a code change. Probing the extracted core in that bench found three causes. SAE carried 576 fF of wiring over the four slices, 124 fF of it coupling to the spines of the select nets ap0, an0, bp1 and bn1 in the columns beside SAE's twin spines, so the bench's SAE rose over 1 ns. The select inverters of weights 1 and 2 (0.3u/0.2u and 0.6u/0.4u) drive 66 to 121 fF of wire from the select strip to the switch rows, so a code change took 1.6 to 2 ns, during which a half's switch and its pull-down were both partly on and drew the input down through the bench's 10 kohm. And the bench drove the sign pins of four slices from one buf_1. SAE's twin spines now keep two columns clear either side (SAE 144 fF), every select inverter is at least 2.4u/1.6u with its NAND sized for a fanout near three, and the bench drives the sign pins from a buf_4 like the magnitude pins. With these, the drawn core's trim search at ss, which had stopped at code 0 with SO still switching, finishes with 45.2 to 46.2 mV a side (`signoff run signoff/sense_core.toml`, 2026-12-25, before and after the pair's change below). The trial strobe bench at tt then gave 4 wrong decisions of 24, all at the strobe after a change of sign at full code: the gate nets switched onto an input carry about 100 fF of wiring, and the column mux's 0.6u precharge restores the input with a time constant near 1.1 ns, so 1.7 ns later it still stands 86 mV below the other input, more than the trim's 64 mV. With the precharge at 2.4u the same trial gave 0 wrong (decisions within 0.99 ns, SO within 1.54 ns of SAE), but that adds about 2.4 uW of gate switching to every read, where the read power on the schematic core stands at 0.29915 mW against 0.3 mW, so the precharge was left at 0.6u. The read bench meets access (2.83 to 3.10 ns) but its split reaches 205 mV, above the row's 180 mV, since the replica still carries the schematic's estimate of an input, and the power bench gives 0.391 mW at tt on the final drawing (0.403 mW with SAE at 229 fF), against 0.299 mW on the schematic core: dp and dn (48 to 51 fF), the tail (62 fF), outp and outn (29 fF) and SAE switch in every read. The trim array must be drawn more compactly, and the replica fitted to the drawn input, before the macro takes the drawn core.
+**The drawn core was too slow for the macro's strobe bench.** Trial runs of the macro's benches at tt with the core's layout key (`signoff sim` of a copy of arksense.toml, 2026-12-25, extracted core), first on the drawing of commit bebcba2, showed a slice's latch resolving 1.13 to 1.16 ns after SAE and SO 1.43 to 1.71 ns after it, past the bench's sampling time, and the inputs 0.2 to 0.65 V low at strobes after a code change. Probing the extracted core in that bench found three causes. SAE carried 576 fF of wiring over the four slices, 124 fF of it coupling to the spines of the select nets ap0, an0, bp1 and bn1 in the columns beside SAE's twin spines, so the bench's SAE rose over 1 ns. The select inverters of weights 1 and 2 (0.3u/0.2u and 0.6u/0.4u) drive 66 to 121 fF of wire from the select strip to the switch rows, so a code change took 1.6 to 2 ns, during which a half's switch and its pull-down were both partly on and drew the input down through the bench's 10 kohm. And the bench drove the sign pins of four slices from one buf_1. SAE's twin spines now keep two columns clear either side (SAE 144 fF), every select inverter is at least 2.4u/1.6u with its NAND sized for a fanout near three, and the bench drives the sign pins from a buf_4 like the magnitude pins. With these, the drawn core's trim search at ss, which had stopped at code 0 with SO still switching, finishes with 45.2 to 46.2 mV a side (`signoff run signoff/sense_core.toml`, 2026-12-25, before and after the pair's change below). On the drawing of commit c0509fa the trial strobe bench at tt gave 4 wrong decisions of 24, all at the strobe after a change of sign at full code: the gate nets switched onto an input carry about 100 fF of wiring, and the column mux's 0.6u precharge restores the input with a time constant near 1.1 ns, so 1.7 ns later it still stands 86 mV below the other input, more than the trim's 64 mV. With the precharge at 2.4u the same trial gave 0 wrong (decisions within 0.99 ns, SO within 1.54 ns of SAE), but that adds about 2.4 uW of gate switching to every read, where the read power on the schematic core stands at 0.29915 mW against 0.3 mW, so the precharge was left at 0.6u. The read bench meets access (2.83 to 3.10 ns) but its split reaches 205 mV, above the row's 180 mV, since the replica still carries the schematic's estimate of an input, and the power bench gives 0.391 mW at tt on the drawing of commit c0509fa (0.403 mW with SAE at 229 fF), against 0.299 mW on the schematic core: dp and dn (48 to 51 fF), the tail (62 fF), outp and outn (29 fF) and SAE switch in every read. The trim array must be drawn more compactly, and the replica fitted to the drawn input, before the macro takes the drawn core.
 
 **The macro on the drawn core misses access at ss, the coded reads at ff and power.** With SAE and the select logic mended, the macro's benches were run one bench at one corner with the core's layout key and a 2.4u slice-input precharge (`signoff sim` of copies of arksense.toml, 2026-12-25, on the drawing of commit 285ed56). At ss the access time is 3.47 to 3.95 ns against 3.5 ns: SAE, driven by the timing block's inverter of 1.5u/3.0u, rises over 0.75 ns (10 to 90 %) into the core's 144 fF of SAE wiring, and a slice decides 1.4 ns after SAE in the strobe bench, which gives 20 wrong decisions of 24 at ss, where the schematic core gave none in the CI run of commit bebcba2. At ff the four reads at codes +31 and -31 end wrong, since the drawn core's trim range there (105 to 107 mV a side) is larger than its split at those codes (82 to 129 mV); on the schematic core the tail's coupling into the coded input raised that split to 190 mV. The read power at tt is 0.395 mW against 0.3 mW (0.391 mW with the 0.6u precharge), because dp, dn, the tail, one latch output and SAE add about 0.9 pF of switched wiring over the four slices. The trim search at ff ends at codes -2 to 0 and leaves 0.25 to 9.0 mV, 7 of 20 values above 3 mV, where the schematic core's search leaves at most 3.37 mV; why its strobes do not follow the offset there was not traced. The trim sweep at ss was stopped at code 12 after 43 minutes, to leave the cores to CI; in its log one slice's offset moves by 0.3 to 2.2 mV a code, averaged over each four codes, where the row asks for 1.3 to 2.5 mV. The split meets its row at every corner on the drawn core (68 to 129 mV), the untrimmed offset sigma is 4.12 mV at tt, the noise 0.153 mV, and the address bench at tt reads every row right. The macro stays on the schematic core until the trim array is drawn with far less wiring on dp, dn and the tail, SAE's driver matches the drawn load, and the trim's range at ff is held (trim_step).
 
