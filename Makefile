@@ -12,7 +12,7 @@ BLOCK_CORNERS ?= tt ss ff
 
 export PDK = ihp-sg13g2
 
-.PHONY: all setup generated rtl unit signoff test read bench blocks crossings drift plots check-generated clean
+.PHONY: all setup generated rtl unit signoff test read bench blocks crossings drift plots flow controller pins check-generated clean
 
 all: generated rtl layout
 
@@ -34,11 +34,16 @@ benches/read.sp benches/pattern.sp benches/address.sp benches/power.sp &: script
 	$(PYTHON) scripts/gen_benches.py
 
 # logic
-rtl: build/rtl/trim_ctrl.vvp
+rtl: build/rtl/trim_ctrl.vvp build/rtl/model_reads.vvp
 
 build/rtl/trim_ctrl.vvp: rtl/trim_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# read path model and its read testbench
+build/rtl/model_reads.vvp: model/arksense_model.sv model/model_reads.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
 
 # tests
 check-generated:
@@ -104,6 +109,24 @@ crossings:
 	    bash scripts/run_block.sh $$0 $$1 > build/blocks/$$name.out 2>&1; status=$$?; \
 	    echo "exit $$status" >> build/blocks/$$name.out; echo "$$name: exit $$status"'
 	$(PYTHON) scripts/crossings.py --corners "$(CROSSING_CORNERS)" --out doc/crossings.md
+
+# trim controller through the OpenROAD flow, results in build/flow
+# The flow's make does not rebuild after a change of config.mk or the SDC, so every run starts clean.
+flow:
+	rm -rf build/flow
+	bash scripts/controller_flow.sh build/flow
+
+# trim controller benches in logic simulation
+controller:
+	$(SIGNOFF) sim signoff/arksense.toml controller_bench --out build/signoff/controller_bench
+	$(SIGNOFF) sim signoff/arksense.toml controller_reset --out build/signoff/controller_reset
+
+# setup and hold of the input pins on the control block, outside CI; table in build/pins
+PIN_CORNERS ?= tt ss ff
+PIN_JOBS ?= 2
+
+pins:
+	$(PYTHON) scripts/pin_timing.py --corners "$(PIN_CORNERS)" --jobs $(PIN_JOBS) --out build/pins
 
 clean:
 	rm -rf build

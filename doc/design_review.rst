@@ -7,7 +7,8 @@ run that covers it. R1 to R12 are the findings of that review. D1 to D4 came fro
 the plan against the specification, after the first cut of the macro existed, and D5 to D8 from a
 review of the changes made to the plan in the first cut. F1 to F11 came from a review of the first cut
 as built (its netlists, logs, pending list and a repeat of its CI run), F7 to F11 of them from one more
-reader of the plan's changes for it. L1 to L6 came from one more reader, who had only the specification,
+reader of the plan's changes for it, and F12 to F17 from a review of the drawn core and the trial runs of
+the macro on it. M1 is a finding of the model's bench. L1 to L6 came from one more reader, who had only the specification,
 the plan and the plan's changes for the redrawn sense core (the plan's changes, Drawn sense core). The figures in the failing cases were worked
 by hand from the plan's own numbers, except where a case names a bench, whose figure is from a
 schematic simulation.
@@ -229,6 +230,59 @@ schematic simulation.
      - ``scripts/layout_rules.py`` measures the largest N+ distance and the wide-line space margins on the
        drawn core, with unit tests on shapes of known answer (12.5 um and 0.16 um on the drawn core in ``signoff run signoff/sense_core.toml`` of 2026-12-25).
      - ``nplus_tie_distance`` and ``wide_line_space`` in ``sense_core.toml``
+   * - F12
+     - A trim strobe holds the slice inputs on the precharged bitlines, where a read lets them float, and
+       the gate-switched step depends on that (9 mV a code held, 1.8 mV floating), so the code found in
+       trim mode need not cancel the offset that a read sees.
+     - Serious
+     - Not fixed yet: the second design of the slice measures the trimmed offset in read conditions and
+       holds the flip points of trim strobes and reads at code 0 within 0.3 mV by a row of the project's
+       own. Until then the trimmed offset is measured in the strobe deck.
+     - ``offset_trimmed`` (strobe deck, pending with ``trim_step``)
+   * - F13
+     - SAE's driver (1.5/3.0 um) drives about 110 fF of gates and 144 fF of drawn wiring, so SAE rises in
+       0.75 ns at ss and access on the drawn core reaches 3.47 to 3.95 ns against 3.5 ns.
+     - Serious
+     - Not fixed yet: a tapered SAE buffer sized for the drawn load comes with the second slice. The macro's
+       rows still run on the schematic core, where access at ss is 2.45 to 2.65 ns.
+     - ``access_time`` at ss; ``core_extracted_in_macro`` in the pending list
+   * - F14
+     - The 16/0.5 um latch switches about 1.5 pF a read, read power is 0.299 mW against 0.3 mW on the
+       schematic and 0.395 mW on the drawn core, and a slice decides 0.54 to 1.06 ns after SAE.
+     - Serious
+     - Not fixed yet: the latch sizes are part of the study of the second slice.
+     - ``read_power``; ``offset_sigma``; ``corner_crossings`` in the pending list
+   * - F15
+     - The replica's XRM1 (10/0.26 um NMOS, about 49 fF) copies neither the size nor the bias of the sensed
+       node (85 fF on the schematic, 86 to 191 fF drawn over the code).
+     - Serious
+     - Not fixed yet: a copy of one slice input drawn inside the core comes with the second slice. The
+       model's bench measures the sensed capacitance at codes -31, 0 and +31 from the slew of the sensed
+       node, so the model follows the code while the replica does not.
+     - ``bitline_split`` at codes 0 and +-31; ``model_split``; ``replica_input_copy`` in the pending list
+   * - F16
+     - A weight turning on switches 16 to 22 fF of gate net onto an input, and with the 0.6 um input
+       precharge the strobe bench at tt gave 4 wrong decisions of 24 after a sign change at full code.
+     - Serious
+     - Not fixed yet: the schematic keeps the 0.6 um input precharge, which gives no wrong decision on the
+       schematic core, and the trial runs on the drawn core needed 2.4 um. A trim whose input load never
+       switches comes with the second slice.
+     - ``strobe_decisions`` (tt, ss and ff, schematic); ``core_extracted_in_macro`` in the pending list
+   * - F17
+     - The offset bench prints slice 0's offset as offset_mv and the others under other names, so
+       offset_sigma judges 30 values of slice 0 only (3.45 mV, where all four slices pool to 4.6 mV on
+       another seed).
+     - Serious
+     - Not fixed yet: the offset bench prints every slice as offset_mv in the study of the second slice.
+     - ``offset_sigma``
+   * - M1
+     - fault_replica_count was refused, because signoff takes a fault only where its row passes without
+       it, and bitline_split misses at ff; its three reruns of the read cost about 37 CPU-minutes.
+     - Minor
+     - The fault now fails the project's row on the model's split at code 0, which the model bench
+       computes from block decks at each corner and which meets its row without the fault. The catch by
+       bitline_split waits until that row is met at ff.
+     - ``fault_replica_count`` (faults check of every run); ``fault_replica_count_split`` in the pending list
    * - L1
      - The input pair's common centroid maps each finger onto the same input under a left-right mirror,
        while the switches, SAE, latch and reset row are left-right mirrors, so SA_P and SA_N, and dp and

@@ -78,7 +78,7 @@ Each fault is a patch that signoff applies to a copy of the project; its first l
 
 ## Using it
 
-You need the tools of this machine's image: ngspice 45 with the IHP kit under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the tools of this machine's image: ngspice 45 with the IHP kit under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog 13, KLayout, OpenROAD-flow-scripts with Yosys under `$FLOW_HOME`, Python 3, and `signoff`, the project's sign-off command. `make setup` installs the Python packages of `requirements.txt`, among them cocotb 2.1.0, the newest release, which runs the controller's testbench on Icarus. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Two commands do all set-up on a fresh machine:
 
@@ -87,7 +87,7 @@ Two commands do all set-up on a fresh machine:
 | `make read` | Installs the packages, builds everything and runs one read bench at typical, printing access time and split |
 | `make test` | Installs the packages, builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` |
 
-`make read CORNER=ss` runs the read at another corner of the lock, and `make bench BENCH=pattern CORNER=tt` any bench. `make blocks` runs the block decks in `benches/blocks` at tt, ss and ff, with logs in `build/blocks`. `make crossings` runs them at the crossings of the supply and temperature ranges and writes `doc/crossings.md`. `make layout` draws the sense core into `build/gds/sense_core.gds` and its picture `doc/sense_core_layout.png`.
+`make read CORNER=ss` runs the read at another corner of the lock, and `make bench BENCH=pattern CORNER=tt` any bench. `make blocks` runs the block decks in `benches/blocks` at tt, ss and ff, with logs in `build/blocks`. `make crossings` runs them at the crossings of the supply and temperature ranges and writes `doc/crossings.md`. `make layout` draws the sense core into `build/gds/sense_core.gds` and its picture `doc/sense_core_layout.png`. `make controller` runs the controller's cocotb testbench and reset test, `make flow` takes the controller through the OpenROAD flow into `build/flow`, and `make pins` finds the setup and hold of the input pins on the control block at tt, ss and ff (`build/pins`). `make plots` draws the datasheet's plots from the build folder of a whole run, and `make drift` applies the codes found at tt at ss and ff.
 
 ## Layout of the repository
 
@@ -98,6 +98,9 @@ Two commands do all set-up on a fresh machine:
 | `benches/blocks/` | Block decks of the array, decoder, timing, colmux, sense core and control, run by `scripts/run_block.sh` at any corner |
 | `layout/` | `sense_core.py`, the klayout.db script that draws the sense core from the kit's PCells, taking every device's size from `spice/sense_core.spice` |
 | `rtl/` | `trim_ctrl.sv` |
+| `model/` | `arksense_model.sv`, the real-number model of the read path, and `model_reads.sv`, the testbench through which the model bench reads it |
+| `flow/trim_ctrl/` | The controller's configuration, constraints and timing scripts for the OpenROAD flow, run by `scripts/controller_flow.sh` |
+| `benches/controller/` | The controller's cocotb cases, its top around the model and its reset testbench |
 | `signoff/` | The macro's configuration `arksense.toml` with the locked limits, the drawn core's `sense_core.toml`, and the pending list |
 | `scripts/` | Generators of the array and the benches, the block runner, the layout rule measurement `layout_rules.py`, the crossing record and the plots |
 | `tests/` | Unit tests of the project's own measurements, with their inputs in `tests/cases/` |

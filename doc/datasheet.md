@@ -20,6 +20,21 @@ Every figure of the macro here comes from a transistor-level simulation of the s
 
 Bit b of a word is stored in physical column 4b + A[1:0], so each sense amplifier sits under its own four columns.
 
+### Input timing
+
+Setup and hold are to the rising edge of CLK, between VDD/2 crossings at the pins. The figures are the worst of rising and falling inputs over tt, ss and ff, rounded up to 10 ps, and every one of them is set at ss.
+
+| Pin | Setup (ns) | Hold (ns) |
+|---|---|---|
+| A[5:0] | 0.13 | 0.16 |
+| D[3:0] | 0.09 | 0.16 |
+| WE | 0.06 | 0.17 |
+| CE | 0.22 | 0.17 |
+| TRIM_EN | 0.11 | 0.18 |
+| TRIM[23:0] | change only while CLK is low | |
+
+They come from `make pins` (`scripts/pin_timing.py`, run on 2026-12-26), a bisection to 10 ps on the control block alone on transistors (schematic) at tt, ss and ff, with each latch output loaded by the gates it drives in the macro and CLK at its minimum high and low times. A setup passes when the latch output is within 0.1 VDD of its new level before the row clock CKR crosses VDD/2, and, where the new value of CE or TRIM_EN stops the clock, when CKR stays below 0.1 VDD. A hold passes when the latch output keeps its old level and never moves more than 0.1 VDD toward the new one during the high phase. CKR carries only its own wiring in these runs, so it rises early and the setups are on the safe side. A0, A2 and D0 stand for their buses; A0 carries the largest load of the address latches.
+
 ## Normal operation
 
 CE, WE, TRIM_EN, A and D pass through latches that are transparent while CLK is low and the dummy wordline is low. They close at the rising edge of CLK and open again only after the accessed row has closed, so the inputs of the next cycle can be applied 0.3 ns after the rising edge. Setup and hold are to the rising edge.
@@ -41,6 +56,28 @@ The trim procedure is:
 5. Five magnitude bits are then decided, most significant first, each by a majority of seven strobes. A trial bit is kept while the slice still decides as its sign did.
 6. `done` rises 44 falling edges after `start`, `trim_en` falls, and `code` holds the four found codes.
 7. Program the fuses from `code`. After the next reset `code` carries the fuse value.
+
+Run the procedure at the supply and temperature at which the part will be used, for example at power-up, because a code found at typical drifts at the corners (see Drift of a code found at typical below).
+
+### Trim controller
+
+`trim_ctrl` is synthesisable SystemVerilog (`rtl/trim_ctrl.sv`). It runs from the macro's CLK and moves every register on the falling edge, while the sense amplifiers are in reset.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | The macro's CLK |
+| rst_n | in | Asynchronous reset, active low. `code` then carries `fuse` |
+| start | in | Starts a search when sampled high on a falling edge while idle. Ignored while busy |
+| sense[3:0] | in | Q[3:0] of the macro |
+| fuse[23:0] | in | Programmed codes, in the layout of TRIM[23:0] |
+| trim_en | out | To TRIM_EN |
+| code[23:0] | out | To TRIM[23:0]. The fuse value after reset, trial codes during a search, the found codes once done rises |
+| busy | out | High from the start of a search until done |
+| done | out | High once the found codes are on `code`, until the next start or reset |
+
+Each bit is decided by four or more of seven strobes. The search takes 43 strobes: one dropped after `trim_en` rises, seven for the sign and seven for each of the five magnitude bits.
+
+The controller was taken through the kit's stock OpenROAD flow for sg13g2_stdcell at 100 MHz with a 50 % duty cycle by `scripts/controller_flow.sh` (`make flow`). Its inputs other than `sense` arrive 2 ns after the rising edge, `sense` at the macro's access limit of 3.5 ns, and its outputs must be valid 2 ns before the next rising edge. The routed design was timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with parasitics scaled by 1.11 and 0.89 and a 5 % derate, early and late. Note that a CLK high time below 5 ns, which the macro alone allows, shortens the time from Q to the controller's registers, so keep CLK at 100 MHz and a 50 % duty cycle while trimming.
 
 ## Results
 

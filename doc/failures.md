@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the macro was designed, with its cause and the fix taken. Every figure here comes from a simulation of the schematic netlists as they stood at the time: block decks run by `scripts/run_block.sh`, short decks of one block, or `signoff sim signoff/arksense.toml BENCH --corner CORNER` runs of the bench that each entry names. None comes from an extracted layout or from the model.
+Each entry is a failure met while the macro was designed, with its cause and the fix taken. Every figure here comes from a simulation of the schematic netlists as they stood at the time: block decks run by `scripts/run_block.sh`, short decks of one block, or `signoff sim signoff/arksense.toml BENCH --corner CORNER` runs of the bench that each entry names. None comes from an extracted layout or from the model, except where an entry says so.
 
 ## Cell and array
 
@@ -71,6 +71,22 @@ Each entry is a failure met while the macro was designed, with its cause and the
 **The search and the offset decks drew different mismatch.** The kit draws mismatch in the order the netlist expands, so a deck with other lines drew another sample, and found codes bore no relation to the offsets. The search deck is now built from the offset deck with every device line in place, and the controller added after the last device.
 
 **Icarus rejected two constructs.** `$value$plusargs` into an array element and a variable bit-select of a two-dimensional packed array in a loop. A scalar temporary and a mask-based update replace them.
+
+## Model and its bench
+
+**The model bench stopped on the noise deck's log.** The noise bench prints its operating-point figures twice, once by its measures and once by its print line, and the bench refused a figure printed twice. It now reads only noise_mv from that log.
+
+**The replica deck ended in NaN at ss.** The timing block's deck skips gmin stepping, which the block runs by `scripts/run_block.sh` do not need. Under signoff's corner header, which selects KLU, source stepping alone left every node at NaN at ss (`signoff sim signoff/arksense.toml model --corner ss`), so the model bench leaves gmin stepping on. At ff gmin stepping then reports a singular matrix before it completes, and the bench accepts that note only when the stepping completes after it.
+
+**The replica deck spent most of its time on cycles the model does not use.** The timing block's deck runs a read, a write and a trim strobe in 23 ns, with the column mux and sense core as SAE's load. The model needs only the read's wordline to SAE, so the bench cuts the deck to its first 5 ns, which gives the same 0.7717 ns at ss in 18 CPU-seconds where the whole deck took about 50 to 80.
+
+## Trim controller benches
+
+**Offsets written by the testbench did not always reach the model.** The first top copied each slice's offsets into the model whenever one of them changed, from a copy that an initial block made at time zero, which could race with the testbench's first writes, and a value written equal to the old one never reached the model. The top now copies all three offsets of every slice on the rising edge of a load input.
+
+**The flow's DRC check counted 1,488 false violations.** In OpenROAD 26Q2 the router's DRC check, run after parasitic extraction in the same session, reports shorts, spacing and minimum-area errors that a session without extraction does not. The final timing script checks DRC before it extracts, and each corner is extracted in its own session, because a second `adjust_rc` in one session does not start from the nominal values (the fast corner's parasitics came out at 0.80 of nominal instead of 0.89).
+
+**The constraints took Q at 2 ns.** The first constraints gave `sense` the same 2 ns input delay as the other inputs, where the macro's Q may come as late as its access limit of 3.5 ns after the rising edge. With 3.5 ns the worst setup slack at the slow corner went from 0.92 ns to 0.29 ns (`signoff sim signoff/arksense.toml controller_flow`), on a path from `sense` through the majority to a code register.
 
 ## Benches
 

@@ -33,3 +33,9 @@ Two benches of the project's own stand beside the plan's. `strobe` in the macro'
 The trim array and its switches are drawn together, not with the switches in a strip at the slice's edge. The a halves of every weight (gates gap and gan) form the trim row above the input pair and the b halves (gbp and gbn) the row below it, each half split evenly left and right of the pair's axis, so that each half's centroid lies on that axis and a weight's two halves centre on the pair. Each trim row has its own switch rows beside it, with the P input's switches left of the axis and the N input's mirrored to the right, so that a gate net stays within one row and its switch. The select logic stands in a strip at the top edge of the slice, and its outputs, which are static in a read, run the slice's height. The inputs enter from the bottom edge, where the column mux stands, so no input spine passes the latch, output or select rows.
 
 The input pair is drawn A B A B over B A B A, a common centroid whose mirror image about the axis takes each INP finger to an INN finger, as for every other matched net. Every matched net has a mirror image: SAE has two spines mirrored about the axis, the trim gate nets and the SR latch's nets pair up with mirrored spines, a pair whose rails lie on either side of the axis shares one track, and a band that stacks a matched pair gets a ground rail beyond it. The equalizers between outp and outn and between dp and dn are each split into two mirrored halves of 0.5 um, in the schematic too, so the reset row is its own mirror image. The rails of the latch NMOS row and of the reset row take fixed orders, which the extraction showed to cancel the latch's remaining cross coupling. SAE's twin spines keep two spine columns clear on either side along their run, since select spines beside them coupled to SAE and slowed its edge, and the select inverters are sized for the wire that runs from the strip to the switch rows (66 to 121 fF a net on the core extracted on 2026-12-25 at commit c0509fa), not for the switches alone.
+
+## Model and planted faults
+
+The model's sensed capacitance is measured at codes -31, 0 and +31 for each side from the slew of the sensed node with the read current of the cell, and the model takes each code between them on a straight line, because the input load still moves with the code (86 to 191 fF on the drawn core, 81 to 134 fF at tt on the schematic in the model bench). The model's replica delay is the timing block's wordline to SAE, so its split is the read current over the sensed capacitance times that delay.
+
+The planted replica-count fault is caught by a row of the project's own, model_split_code0, the model's split at code 0 (60 to 180 mV, the bitline split's window), and not by bitline_split. signoff accepts a fault only where its row passes without it, and bitline_split misses at ff at codes +31 and -31, so the fault was refused there and its three reruns of the read (about 37 CPU-minutes) bought nothing. The model's split moves with the fault through the replica delay, which the model bench measures on the patched timing block. The catch by bitline_split waits until that row is met at every corner.
