@@ -25,37 +25,38 @@ Arksense is a 64-word by 4-bit (16 x 16 bit) synchronous single-port SRAM hard m
 
 ## Results
 
-The tables below are the ones that `signoff run` writes (`build/signoff/arksense/spec/table.md` and `build/signoff/sense_core/spec/table.md`), from the whole CI run recorded in `doc/signoff_run.md` (commit dd08eeb, 2026-12-24). Rows that are not met stand in `signoff/pending` with their reasons, and `doc/attempts/` records the attempts on them.
+The tables below are the ones that `signoff run` writes (`build/signoff/arksense/spec/table.md` and `build/signoff/sense_core/spec/table.md`), from the whole CI run recorded in `doc/signoff_run.md` (commit 2cfefa6, 2026-12-26). Rows that are not met stand in `signoff/pending` with their reasons, and `doc/attempts/` records the attempts on them.
 
-The macro's rows come from transistor-level simulation of the schematic netlists with estimated wire loads, the sense core included: the core is drawn and extracted, but the macro's benches do not take its extracted netlist yet (`signoff/pending`, core_extracted_in_macro), so a row whose name says "extracted" or "with the extracted sense core" was measured on the schematic core, as its status says. No figure comes from the model, which is not built. After that run, the core's two equalizers were each split into two mirrored halves of the same total width, in the schematic as in the drawing, so the macro's figures below are those of the earlier schematic, and the core's select logic was resized for the drawn core's wiring (static in a read); the strobe bench at tt gave 0 wrong decisions on the resized schematic (`signoff sim signoff/arksense.toml strobe --corner tt`, 2026-12-25).
+The macro's rows come from transistor-level simulation of the schematic netlists with estimated wire loads, the sense core included: the core is drawn and extracted, but the macro's benches do not take its extracted netlist yet (`signoff/pending`, core_extracted_in_macro), so a row whose name says "extracted" or "with the extracted sense core" was measured on the schematic core, as its status says. The model rows compare the read path model, whose parameters come from block decks on the schematic, with a transistor read of the schematic. The controller's rows come from logic simulation in Icarus and from the OpenROAD flow, and signoff reports them as met without a netlist.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse, every row, bit errors at typical (whole macro on transistors) | at most 0 | 0 |  | tt column=0 | 0 | 0 | met on the schematic |
 | Checkerboard and inverse, every row, bit errors at every corner (whole macro on transistors) | at most 0 | 0 |  | tt column=0 | 0 | 0 | met on the schematic |
-| Access time, clock edge to valid data, with the extracted sense core | at most 3.5 | 2.6547 | ns | ss | 1.2851 | 2.6547 | met on the schematic |
-| Bitline split at sense-enable, on transistors | at least 60, at most 180 | 190.33 | mV | ff | 78.213 | 190.33 | missed on the schematic |
-| Average power in continuous reads at 100 MHz, with the extracted sense core | at most 0.3 | 0.29899 | mW | tt | 0.29899 | 0.29899 | met on the schematic |
-| Trim range on each side of zero, extracted | at least 40 | 43.999 | mV | ss | 43.999 | 100.19 | met on the schematic |
-| Trim step between adjacent codes, extracted | at least 1.3, at most 2.5 | 3.4375 | mV | ff | 1.1212 | 3.4375 | missed on the schematic |
-| Sense offset magnitude after trim, with the code found by the controller at that corner, extracted, fixed-seed mismatch | at most 3 | 2.5885 | mV | ff sample 3 | 0.0907 | 2.5885 | met on the schematic |
-| Input-referred noise of the integration phase, extracted, estimated from .noise | at most 1 | 0.21722 | mV rms | tt | 0.21722 | 0.21722 | met on the schematic |
-| Model against transistors: bitline split at sense-enable | at most 12 |  | % |  |  |  | not measured |
-| Self-checking cocotb bench of the trim controller around the model: failures | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Trim controller through the sg13g2_stdcell OpenROAD flow at 100 MHz: routing violations | at most 0 |  |  |  |  |  | not measured |
-| Setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Untrimmed offset sigma over the mismatch run, extracted | at most 6 | 3.336 | mV | tt, sigma of 30 samples | 3.336 | 3.336 | met on the schematic (stretch) |
-| Access time at the slow corner | at most 2.5 | 2.6547 | ns | ss | 2.445 | 2.6547 | missed on the schematic (stretch) |
+| Access time, clock edge to valid data, with the extracted sense core | at most 3.5 | 2.6544 | ns | ss | 1.2847 | 2.6544 | met on the schematic |
+| Bitline split at sense-enable, on transistors | at least 60, at most 180 | 190.27 | mV | ff | 78.145 | 190.27 | missed on the schematic |
+| Average power in continuous reads at 100 MHz, with the extracted sense core | at most 0.3 | 0.29916 | mW | tt | 0.29916 | 0.29916 | met on the schematic |
+| Trim range on each side of zero, extracted | at least 40 | 44.14 | mV | ss | 44.14 | 100.22 | met on the schematic |
+| Trim step between adjacent codes, extracted | at least 1.3, at most 2.5 | 3.488 | mV | ff | 0.9898 | 3.488 | missed on the schematic |
+| Sense offset magnitude after trim, with the code found by the controller at that corner, extracted, fixed-seed mismatch | at most 3 | 3.3734 | mV | ff sample 2 | 0.0657 | 3.3734 | missed on the schematic |
+| Input-referred noise of the integration phase, extracted, estimated from .noise | at most 1 | 0.21747 | mV rms | tt | 0.21747 | 0.21747 | met on the schematic |
+| Model against transistors: bitline split at sense-enable | at most 12 | 8.985 | % | ff | 0.353 | 8.985 | met on the schematic |
+| Self-checking cocotb bench of the trim controller around the model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Trim controller through the sg13g2_stdcell OpenROAD flow at 100 MHz: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack at the slow and fast corners with a 5% derate | at least 0 | 0.2898 | ns | tt | 0.2898 | 0.2898 | met |
+| Hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1573 | ns | tt | 0.1573 | 0.1573 | met |
+| Untrimmed offset sigma over the mismatch run, extracted | at most 6 | 3.442 | mV | tt, sigma of 30 samples | 3.442 | 3.442 | met on the schematic (stretch) |
+| Access time at the slow corner | at most 2.5 | 2.6544 | ns | ss | 2.4441 | 2.6544 | missed on the schematic (stretch) |
 | Each row's number written to column address 0 and read back: bit errors, whole macro on transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Trim strobes of the macro at codes +31 and -31 with CE low and WE high: strobes whose Q is wrong or whose wordline rises | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Write cycles of the read bench in which Q does not hold the last read | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Cycles of the read bench with a wordline above 0.1 VDD while PCH_N is below VDD/2 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Offset after a decided 1 less the offset after a decided 0, at code 0 with 100 MHz strobes, in trim steps, extracted | at most 0.3 | 0.0208 |  | tt | 0.0014 | 0.0208 | met on the schematic |
+| Offset after a decided 1 less the offset after a decided 0, at code 0 with 100 MHz strobes, in trim steps | at most 0.3 | 0.0176 |  | ff | 0.0002 | 0.0176 | met on the schematic |
+| The model's bitline split at sense-enable at code 0, from the read current, sensed capacitance and replica delay that the block benches give at the corner | at least 60, at most 180 | 135.72 | mV | ff | 108.5 | 135.72 | met on the schematic |
 | Six strobes of the mux and sense core at codes 0, +31 and -31 with 5 mV across the bitlines: wrong decisions of any slice | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The drawn core's own rows (`signoff/sense_core.toml`) come from a later run than the macro's, `signoff run signoff/sense_core.toml` of 2026-12-25 on the drawn core of this release, whose trim array stands with its switches about the pair (`doc/plan_changes.md`, Drawn sense core). Its DRC, LVS and extraction pass, input_load runs on the extracted core, the two layout rows are measured on its drawing by `scripts/layout_rules.py`, and trim_range is measured on the extracted core with the colmux as a schematic, because the colmux has no layout, which signoff reports as met on the schematic; it stays listed in `signoff/pending`.
+The drawn core's own rows (`signoff/sense_core.toml`) come from the same CI run, on the drawn core of this release, whose trim array stands with its switches about the pair (`doc/plan_changes.md`, Drawn sense core). Its DRC, LVS and extraction pass, input_load runs on the extracted core, the two layout rows are measured on its drawing by `scripts/layout_rules.py`, and trim_range is measured on the extracted core with the colmux as a schematic, because the colmux has no layout, which signoff reports as met on the schematic; it stays listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,13 +69,14 @@ The strobe bench (`benches/blocks/sense_strobe.sp`) strobes the colmux and sense
 
 ### Planted faults
 
-Each fault is a patch that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug. In the same CI run:
+Each fault is a patch that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug. In the same CI run every fault was caught:
 
 | Fault | Patch | Caught by | Result |
 |---|---|---|---|
 | fault_layout_finger | `tests/faults/layout_finger.patch`: one input finger of a slice wired to the other input in the layout script | LVS of the drawn core | caught |
 | fault_slice_sizing | `tests/faults/slice_sizing.patch`: a slice's INN device 0.96 um wide instead of 9.6 um | strobe_decisions, 4 wrong decisions at tt, ss and ff | caught |
-| fault_replica_count | `tests/faults/replica_count.patch`: two of the replica's three pull-down cells idle | bitline_split, 208 to 559 mV, every value outside | refused by signoff while bitline_split misses without the fault; listed in `signoff/pending` |
+| fault_replica_count | `tests/faults/replica_count.patch`: two of the replica's three pull-down cells idle | model_split_code0, a row of the project's own: the model's replica delay 1.44, 1.93 and 1.36 ns and its split at code 0 311, 271 and 359 mV at tt, ss and ff, against 0.56, 0.77 and 0.52 ns and 121, 109 and 136 mV without the fault | caught; the catch by bitline_split waits until that row is met at ff (`signoff/pending`, fault_replica_count_split) |
+| fault_majority | `tests/faults/majority.patch`: the controller's majority threshold three strobes of seven instead of four | controller_bench, 2 failed cases of 12 (split_votes, idle_strobe) | caught |
 
 ## Using it
 
@@ -108,25 +110,32 @@ Two commands do all set-up on a fresh machine:
 
 ## Run time
 
-Each bench run is one ngspice thread in a folder of its own. The times below are the wall time of one run (from its first file written to its last) in the CI run of `doc/signoff_run.md`, with the two configurations sharing eight cores at a load of about eight, so they are close to CPU time. All runs are on the schematic netlists except those of `sense_core.toml`, which simulate the extracted core.
+Each bench run is one ngspice thread in a folder of its own. The times below are the wall time of one run (from its first file written to its last) in the CI run of commit 2cfefa6 recorded in `doc/signoff_run.md`, with the two configurations sharing eight cores at a load of about eight to ten, so they are close to CPU time. All runs are on the schematic netlists except those of `sense_core.toml`, which simulate the extracted core.
 
 | Bench | Runs in CI | tt (min) | ff (min) | ss (min) | Run-minutes, all corners |
 |---|---|---|---|---|---|
-| pattern | 12 (4 column addresses x 3 corners) | 17.7 | 16.8 | 18.1 | 211 |
-| trim_search | 15 (5 samples x 3 corners) | 9.3 | 10.3 | 10.1 | 149 |
-| trim | 3 | 40.8 | 39.0 | 37.9 | 118 |
-| offset | 30 (samples at tt) | 2.0 | | | 59 |
-| read | 3 | 13.4 | 12.2 | 14.4 | 40 |
-| address | 1 | 8.8 | | | 9 |
-| strobe | 3 | 1.5 | 1.4 | 1.4 | 4 |
-| power | 1 | 3.9 | | | 4 |
-| noise | 1 | 0.5 | | | 0.5 |
-| sense_core: trim_ends (extracted core) | 3 | 10.2 | 1.3 (stopped without a value) | 10.5 | 22 |
-| sense_core: input_load (extracted core) | 3 | 0.5 | 0.5 | 0.6 | 1.5 |
-| faults: read with fault_replica_count | 3 | 12.4 | 11.2 | 13.9 | 37 |
-| faults: strobe with fault_slice_sizing | 3 | 1.3 | 1.3 | 1.4 | 4 |
+| pattern | 12 (4 column addresses x 3 corners) | 16.8 | 13.3 | 16.9 | 185 |
+| trim_search | 15 (5 samples x 3 corners) | 6.9 | 6.6 | 7.1 | 101 |
+| trim | 3 | 28.0 | 26.9 | 26.4 | 81 |
+| offset | 30 (samples at tt) | 1.6 | | | 45 |
+| read | 3 | 10.4 | 9.4 | 10.9 | 31 |
+| model | 3 | 5.3 | 4.9 | 6.6 | 17 |
+| address | 1 | 6.8 | | | 7 |
+| strobe | 3 | 1.1 | 1.1 | 1.1 | 3 |
+| power | 1 | 3.3 | | | 3 |
+| controller_flow (OpenROAD, two threads) | 1 | 1.5 | | | 1.5 |
+| noise | 1 | 0.3 | | | 0.3 |
+| controller_bench and controller_reset | 2 | under 0.1 | | | under 0.1 |
+| sense_core: trim_ends (extracted core) | 3 | 8.7 | 7.7 | 9.1 | 26 |
+| sense_core: input_load (extracted core) | 3 | 0.4 | 0.5 | 0.5 | 1.4 |
+| sense_core: DRC of the drawn core | 1 | 8.9 | | | 9 |
+| faults: model with fault_replica_count | 3 | 5.0 | 4.9 | 6.2 | 16 |
+| faults: strobe with fault_slice_sizing | 3 | 1.1 | 1.0 | 1.1 | 3 |
+| faults: controller_bench with fault_majority | 1 | under 0.1 | | | under 0.1 |
 
-The whole CI run, from a clean clone with an empty HOME on eight cores, took 5,744 s (96 minutes) of wall time and 634 CPU-minutes (user and system time of `.ci/run`). This misses the plan's CPU budget, an aim of 240 and at most 320 CPU-minutes, by about two times; `signoff/pending` (cpu_budget) and `doc/attempts/` hold the reason and the three attempts. 634 CPU-minutes need at least six busy cores to finish within CI's 120 minutes, so on a machine with fewer cores CI would run past its limit; this is the plan's reason for the budget. A second CI run of the same design, on commit 896dd09, took 5,644 s and 622 CPU-minutes.
+The whole CI run, from a clean clone with an empty HOME on eight cores, took 4,506 s (75 minutes) of wall time and 495 CPU-minutes (29,591 s user and 93 s system time of `.ci/run`). This misses the plan's CPU budget, an aim of 240 and at most 320 CPU-minutes, by about 1.5 times; `signoff/pending` (cpu_budget) and `doc/attempts/` hold the reason and the three attempts. 495 CPU-minutes need at least five busy cores to finish within CI's 120 minutes, so on a machine with fewer cores CI would run past its limit; this is the plan's reason for the budget. Earlier clean-clone runs on the same kind of machine took 634 CPU-minutes (commit dd08eeb), 622 (896dd09) and 558 (f6ee924), and one of commit cb5879d on another host of this kind took 825 CPU-minutes and over 6,700 s, so the host's speed moves the total by more than the design does.
+
+In this run's own times the model bench adds 17 run-minutes, its rerun under the replica-count fault 16, and the controller's flow 1.5, about 34 in all. The fault was moved from bitline_split to the model's split, so the three reads that it reran while signoff refused it (31 run-minutes at this run's read times, 37 in the run of dd08eeb) are gone. The two nearly cancel: by this run's times the additions exceed what was freed by about 3 run-minutes, under 1 % of the run.
 
 The cost of one macro cycle and one strobe, from ngspice's own statistics (`rusage all`), was measured on copies of the CI run's decks of commit 896dd09 at tt, each run as one thread while that CI run was still busy, so the CPU seconds are those of a loaded host. ngspice times its phases by the clock, so each run's user time is shared out over its operating point, transient and netlist expansion in the proportions of those clock times. The shares of device evaluation (matrix load) and of factoring are shares of the transient analysis time.
 

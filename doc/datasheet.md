@@ -2,7 +2,7 @@
 
 Arksense is a 64-word by 4-bit synchronous single-port SRAM macro on IHP SG13G2 low-voltage devices. A read is self-timed by a replica bitline, which fires sense-enable and ends the wordline at a bitline split of about 100 mV. Four StrongARM sense amplifiers resolve the split, and each has a 6-bit sign-magnitude trim of its offset. The trim codes are found on chip by the `trim_ctrl` controller and can be programmed into fuses.
 
-Every figure of the macro here comes from a transistor-level simulation of the schematic netlists, with estimated wire loads, the sense core included. The sense core is drawn (`layout/sense_core.py`, picture below) and extracted, and the figures marked "drawn core" come from its extracted netlist or its drawn geometry. The macro's benches do not simulate the extracted core yet, and no figure comes from the model. Each table names the run that made it.
+Every figure of the macro here comes from a transistor-level simulation of the schematic netlists, with estimated wire loads, the sense core included, unless it says otherwise. The sense core is drawn (`layout/sense_core.py`, picture below) and extracted, and the figures marked "drawn core" come from its extracted netlist or its drawn geometry. The macro's benches do not simulate the extracted core yet. The figures of the read path model are marked as such, and the controller's come from logic simulation and the OpenROAD flow. Each table names the run that made it.
 
 ## Pins
 
@@ -81,29 +81,45 @@ The controller was taken through the kit's stock OpenROAD flow for sg13g2_stdcel
 
 ## Results
 
-All figures below come from the CI run of commit dd08eeb recorded in `doc/signoff_run.md`, at the corners of the lock: tt (1.20 V, 27 C), ss (1.08 V, -20 C, passives wcs) and ff (1.32 V, 100 C, passives bcs). The macro's figures are from the schematic netlists.
+All figures below come from the CI run of commit 2cfefa6 recorded in `doc/signoff_run.md`, at the corners of the lock: tt (1.20 V, 27 C), ss (1.08 V, -20 C, passives wcs) and ff (1.32 V, 100 C, passives bcs).
 
-| Figure | tt | ss | ff | Specification |
-|---|---|---|---|---|
-| Access time, CLK to Q at VDD/2 (ns) | 1.61 to 1.84 | 2.45 to 2.65 | 1.29 to 1.58 | at most 3.5 (stretch 2.5 at ss, missed) |
-| Bitline split at SAE, trim code 0 (mV) | 107 to 108 | 92 to 93 | 126 to 127 | 60 to 180 |
-| Bitline split at SAE, codes +31 and -31 (mV) | 90 to 158 | 78 to 135 | 102 to 190 | 60 to 180, missed at ff |
-| Bit errors, checkerboard and inverse, every cell | 0 | 0 | 0 | 0 |
-| Power in continuous reads at 100 MHz (mW) | 0.299 | | | at most 0.3 at tt |
-| Trim range on each side (mV) | 71.5 | 44.0 | 99.8 | at least 40 |
-| Trim step (mV) | 2.01 to 2.49 | 1.12 to 1.58 | 2.53 to 3.44 | 1.3 to 2.5, missed at ss and ff |
-| Offset after trim, codes found at that corner, worse of after a 1 and after a 0 (mV) | at most 2.12 | at most 1.32 | at most 2.59 | at most 3 |
-| Offset after a 1 less offset after a 0, code 0, 100 MHz strobes (steps) | at most 0.021 | at most 0.015 | at most 0.007 | at most 0.3, a row of the project's own |
-| Noise of the integration phase, estimate from .noise (mV rms) | 0.217 | | | at most 1 at tt |
-| Untrimmed offset sigma, 30 samples (mV) | 3.34 | | | stretch, at most 6 |
+| Figure | Source | tt | ss | ff | Specification |
+|---|---|---|---|---|---|
+| Access time, CLK to Q at VDD/2 (ns) | schematic | 1.61 to 1.85 | 2.44 to 2.65 | 1.28 to 1.58 | at most 3.5 (stretch 2.5 at ss, missed) |
+| Bitline split at SAE, trim code 0 (mV) | schematic | 107 to 108 | 92 to 93 | 126 to 127 | 60 to 180 |
+| Bitline split at SAE, codes +31 and -31 (mV) | schematic | 90 to 158 | 78 to 135 | 102 to 190 | 60 to 180, missed at ff |
+| Bit errors, checkerboard and inverse, every cell | schematic | 0 | 0 | 0 | 0 |
+| Power in continuous reads at 100 MHz (mW) | schematic | 0.299 | | | at most 0.3 at tt |
+| Trim range on each side (mV) | schematic | 71.6 | 44.1 | 100.0 | at least 40 |
+| Trim step (mV) | schematic | 1.75 to 2.51 | 0.99 to 1.59 | 2.56 to 3.49 | 1.3 to 2.5, missed at every corner |
+| Untrimmed offset sigma, slice 0, 30 samples (mV) | schematic | 3.44 | | | stretch, at most 6 |
+| Offset after trim, codes found at that corner, worse of after a 1 and after a 0 (mV) | schematic | at most 2.12 | at most 1.49 | at most 3.37 | at most 3, missed at ff |
+| Offset after a 1 less offset after a 0, code 0, 100 MHz strobes (steps) | schematic | at most 0.017 | at most 0.014 | at most 0.018 | at most 0.3, a row of the project's own |
+| Noise of the integration phase, estimate from .noise (mV rms) | schematic | 0.217 | | | at most 1 at tt |
+| Model split against transistors, largest error (%) | model and schematic | 7.86 | 4.72 | 8.99 | at most 12 |
+| Model split at code 0 (mV) | model | 120.7 | 108.5 | 135.7 | 60 to 180, a row of the project's own |
+| Controller testbench around the model, failed cases | logic simulation | 0 of 12 | | | 0 |
+| Controller outputs unknown after reset | logic simulation | 0 | | | 0 |
+| Controller routing violations | OpenROAD flow | 0 | | | 0 |
+| Controller setup and hold slack, slow and fast corners with 5 % derate (ns) | OpenROAD flow | 0.290 and 0.157 | | | at least 0 |
 
-The split at a nonzero trim code differs between the two data values, because the trim fingers switched to one input load that side of the slice more than the other. The trim curve is shown in `trim_curve.png` and a read of row 15 at tt in `read_tt.png`, both drawn by `make plots` from the same CI run (schematic).
+The split at a nonzero trim code differs between the two data values, because the trim halves switched to one input load that side of the slice more than the other. The offset after trim at ff misses in two slices of twenty (3.37 and 3.23 mV, in samples 2 and 4), because the residual lies anywhere up to one step and the step at ff reaches 3.49 mV. The controller's flow figures are the worst of its slow and fast corners. It takes 304 cells (5,036 um2 after synthesis, 5,848 um2 placed at 50 % density).
+
+![Read of row 15 at tt](read_tt.png)
+
+![Trim curve at three corners](trim_curve.png)
+
+![Offset before and after trim](offset_histogram.png)
+
+![Split over corners and codes](split_corners.png)
+
+The plots are drawn by `make plots` from the same CI run (schematic). The offset histogram before trim holds all four slices of the 30 samples at tt, and after trim the worse of the offsets after a 1 and after a 0 of each slice in the five samples at each corner, with the code that `trim_ctrl` found there. The split plot holds every slice of every read of the read bench.
 
 ### Drawn sense core
 
 ![Sense core layout](sense_core_layout.png)
 
-The core holds four slices in 143.33 by 257.93 um (36,969 um2). Each slice has its input pair between two trim rows, each trim row with its own switch rows beside it, the latch, reset and output rows above, and the select logic at the top edge. The inputs enter from the bottom edge and SO leaves at the top. The figures below come from `signoff run signoff/sense_core.toml` of 2026-12-25 on the layout script of this release, which passed the core's DRC, LVS and extraction. They are from the extracted core, with the colmux as a schematic, and the macro's own figures above still come from the schematic core.
+The core holds four slices in 143.33 by 257.93 um (36,969 um2). Each slice has its input pair between two trim rows, each trim row with its own switch rows beside it, the latch, reset and output rows above, and the select logic at the top edge. The inputs enter from the bottom edge and SO leaves at the top. The figures below come from the core's configuration in the CI run of commit 2cfefa6, on the layout script of this release, which passed the core's DRC, LVS and extraction (`signoff run signoff/sense_core.toml` of 2026-12-25 gave the same figures). They are from the extracted core, with the colmux as a schematic, and the macro's own figures above still come from the schematic core.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
@@ -118,21 +134,51 @@ Wiring on the extracted core of that run, slice 0: dp 50.2 fF and dn 46.8 fF, ou
 
 The layout figures are distances in the drawing and do not move with the corner.
 
+## Read path model
+
+`model/arksense_model.sv` is a real-number model of the read path in SystemVerilog that runs in Icarus. In a read, the sensed node on the falling side of each slice slews at the cell's read current over its sensed capacitance, from the wordline's rise until SAE, so the split at SAE is
+
+    split = I_read / C_S(code) * t_replica
+
+where t_replica is the replica delay from wordline to SAE and C_S(code) is the capacitance of that side at the slice's trim code, on a straight line between its values at codes -31, 0 and +31. A slice reads 1 where the split, signed by the stored bit, plus its offset at its code plus a Gaussian noise draw is positive. The offset is a straight line through its values at codes -31, 0 and +31, and the noise is drawn with `$dist_normal` from a fixed seed, with the sigma of the noise bench. In trim mode every cycle is a strobe at zero split.
+
+The model bench (`benches/model.py`) takes these parameters at each corner from block decks simulated in the same run: the read current from the array deck, t_replica from the first cycle of the timing deck, C_S from the slew of the sensed node in two reads of the colmux and sense core with the slices at codes 0, +31, -31 and 0, the offset line from a strobe search at codes 0, +31, -31 and 16, and the noise from the noise bench. It then reads the model and a transistor netlist of the read path (decoder, array, timing, colmux and sense core) at the same codes, with opposite data in the two reads, and compares every split. The model's own figures are printed beside the comparison, so a change of the split can be traced to the current, the capacitance or the delay.
+
+The model's parameters and its splits against the transistors, from the model bench of the CI run of commit 2cfefa6 (`doc/signoff_run.md`). The parameters come from block decks on the schematic netlists, and the transistor splits from the schematic read path.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Read current of a cell, I_read (uA) | 23.91 | 15.60 | 28.97 |
+| Replica delay, wordline to SAE, t_replica (ns) | 0.561 | 0.772 | 0.516 |
+| C_S of the loaded side at codes -31, 0 and +31 (fF) | 81.3, 111.1, 133.7 | 80.3, 110.9, 135.4 | 79.0, 110.1, 136.8 |
+| Offset at codes -31, 0 and +31, nominal devices (mV) | -71.7, -0.1, 71.8 | -44.0, -0.1, 44.2 | -99.4, -0.1, 99.6 |
+| Offset at code 16, line less search (mV) | -0.17 | -0.19 | -1.14 |
+| Noise sigma (mV rms) | 0.217 | 0.175 | 0.284 |
+| Split at code 0, model (mV) | 120.7 | 108.5 | 135.7 |
+| Split at code 0, transistors (mV) | 119.6 to 120.3 | 105.4 to 106.2 | 136.5 to 136.8 |
+| Split at codes +31 and -31, model (mV) | 100.3 and 165.0 | 88.9 and 149.9 | 109.2 and 189.2 |
+| Split at codes +31 and -31, transistors (mV) | 97.7 to 98.2 and 178.1 to 179.0 | 85.9 to 86.5 and 156.0 to 157.3 | 107.7 to 107.9 and 207.5 to 207.8 |
+| Largest error of the model's split (%) | 7.86 | 4.72 | 8.99 |
+
+The row model_split (at most 12 %) is met at every corner. The largest errors are on the lightly loaded side at a full-scale code (C_S near 80 fF), where the transistors split 4 to 9 % more than the model. The code-0 split is within 3 % at every corner.
+
+The planted replica-count fault (`tests/faults/replica_count.patch`, two of the replica's three pull-down cells idle) moves the model through its replica delay. In the faults check of the same CI run, the model bench on the patched copy gave a replica delay of 1.44, 1.93 and 1.36 ns and a split at code 0 of 311, 271 and 359 mV at tt, ss and ff, where the design gives 0.56, 0.77 and 0.52 ns and 121, 109 and 136 mV, so model_split_code0 (60 to 180 mV) catches it at every corner.
+
 ## Drift of a code found at typical
 
-A fused part is trimmed once, at whatever condition the test runs at, and then used over the whole range. `make drift` takes each sample's codes found by `trim_ctrl` at tt in a CI run and applies them at ss and ff with the same mismatch draw, strobing at 100 MHz as a read does. The offsets, in mV, come from `scripts/trim_drift.py` (the script of `make drift`) run on the build folder of the CI run of commit 896dd09, whose slice is the one of the results above (schematic):
+A fused part is trimmed once, at whatever condition the test runs at, and then used over the whole range. `make drift` takes each sample's codes found by `trim_ctrl` at tt in a CI run and applies them at ss and ff with the same mismatch draw, strobing at 100 MHz as a read does. The offsets, in mV, come from `scripts/trim_drift.py` (the script of `make drift`) run on the build folder of the CI run of commit 2cfefa6 (schematic):
 
 | Corner | Sample | Codes found at tt | Offset |
 |---|---|---|---|
-| ss | 1 | -1, 0, 0, 0 | 1.08, -0.66, 1.11, -0.49 |
-| ss | 2 | -2, -1, -2, 0 | -0.69, -1.63, 1.37, -0.73 |
-| ss | 3 | 0, 1, 3, 0 | -0.61, -1.23, -1.56, -0.54 |
-| ss | 4 | 0, -1, -1, 2 | -0.14, 2.51, 2.08, -1.20 |
-| ss | 5 | 0, 0, 1, 2 | -1.05, -2.07, -1.04, -0.35 |
-| ff | 1 | -1, 0, 0, 0 | 3.84, -0.55, -2.43, -1.52 |
-| ff | 2 | -2, -1, -2, 0 | 1.57, 5.21, -1.85, -0.50 |
-| ff | 3 | 0, 1, 3, 0 | 1.32, 0.87, -0.61, 4.12 |
-| ff | 4 | 0, -1, -1, 2 | 3.94, -1.46, -0.91, -1.76 |
-| ff | 5 | 0, 0, 1, 2 | 0.65, -0.72, 2.07, -1.31 |
+| ss | 1 | -2, 1, 0, 0 | -0.07, -0.50, 1.55, -2.30 |
+| ss | 2 | -1, 1, 0, 0 | 0.56, 1.69, -0.78, 1.34 |
+| ss | 3 | 0, 0, -4, 0 | -0.83, 0.94, 2.17, 2.33 |
+| ss | 4 | 0, 0, -3, 1 | -0.09, -1.48, 0.54, 1.10 |
+| ss | 5 | 0, 1, 1, -2 | -0.23, 0.89, -1.08, -0.40 |
+| ff | 1 | -2, 1, 0, 0 | 1.14, -2.77, 0.98, 1.77 |
+| ff | 2 | -1, 1, 0, 0 | 4.46, -3.84, -5.04, -3.41 |
+| ff | 3 | 0, 0, -4, 0 | 1.33, 0.78, 4.16, 1.14 |
+| ff | 4 | 0, 0, -3, 1 | 3.20, -2.96, 6.73, -4.76 |
+| ff | 5 | 0, 1, 1, -2 | 1.19, -2.18, 2.48, 1.76 |
 
-The largest offset is 2.51 mV at ss and 5.22 mV at ff, against the 3 mV row for a code found at the corner itself. The codes found at tt are small (-2 to +3), and the large offsets at ff sit on slices at code 0 or -1 (4.12 mV at code 0), so they come from the untrimmed offset moving with the corner rather than from the step. A part trimmed at typical stays within the trimmed-offset row at ss but not at ff in these five samples; codes found at the corner itself meet it (offset after trim in the results above), so a part that runs `trim_ctrl` at its operating condition, at power-up, stays within it.
+The largest offset is 2.33 mV at ss and 6.73 mV at ff, against the 3 mV row for a code found at the corner itself. The codes found at tt are small (-4 to +1). At ff the untrimmed offset moves with the corner, and each code is worth a larger step there (2.56 to 3.49 mV, against 1.75 to 2.51 mV at tt), so a part trimmed at typical stays within the trimmed-offset row at ss but not at ff in these five samples. Codes found at the corner itself come closer (offset after trim in the results above), so run `trim_ctrl` at the operating condition, at power-up.
