@@ -150,8 +150,8 @@ The model's parameters and its splits against the transistors, from the model be
 |---|---|---|---|
 | Read current of a cell, I_read (uA) | 23.91 | 15.60 | 28.97 |
 | Replica delay, wordline to SAE, t_replica (ns) | 0.561 | 0.772 | 0.516 |
-| C_S of the loaded side at codes -31, 0 and +31 (fF) | 81.3, 111.1, 133.7 | 80.3, 110.9, 135.4 | 79.0, 110.1, 136.8 |
-| Offset at codes -31, 0 and +31, nominal devices (mV) | -71.7, -0.1, 71.8 | -44.0, -0.1, 44.2 | -99.4, -0.1, 99.6 |
+| C_S of SA_P at codes -31, 0 and +31, SA_N its mirror image within 0.1 fF (fF) | 81.3, 111.1, 133.7 | 80.3, 110.9, 135.4 | 79.0, 110.1, 136.8 |
+| Offset at codes -31, 0 and +31 (mV) | -71.7, -0.1, 71.8 | -44.0, -0.1, 44.2 | -99.4, -0.1, 99.6 |
 | Offset at code 16, line less search (mV) | -0.17 | -0.19 | -1.14 |
 | Noise sigma (mV rms) | 0.217 | 0.175 | 0.284 |
 | Split at code 0, model (mV) | 120.7 | 108.5 | 135.7 |
