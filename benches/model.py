@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sense_offset import (NUMBER, SLICES, SearchError, environment_paths, inner, kit_cells, measure_offsets,
-                          spice_environment, supply_of, trim_bits)
+                          run_batch, supply_of, trim_bits)
 
 ROOT = Path(__file__).resolve().parent.parent
 ROWS, COLUMNS = 16, 16
@@ -101,33 +101,6 @@ def includes(header, netlist):
     return lines
 
 
-def run_spice(deck, folder, name):
-    """Run one deck in batch mode and return its log; an error, a failed measure or a crash raises."""
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=spice_environment(folder),
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise ModelError(f"{name}: ngspice exited with {done.returncode}; see {name}.log")
-    trouble = log_trouble(log)
-    if trouble:
-        raise ModelError(f"{name}: {trouble}; see {name}.log")
-    return log
-
-
-def log_trouble(log):
-    """The first line of an ngspice log that voids the run, or None."""
-    # A failed stepping method is followed by the next one; only a failure that ends the run counts.
-    kept = re.sub(r"(?im)^warning: (source|gmin|dynamic gmin|true gmin) stepping failed\s*$", "", log)
-    # A singular matrix at the first operating point that gmin stepping then resolves is not a failure.
-    kept = re.sub(r"(?im)^warning: singular matrix:.*\n\s*note: starting dynamic gmin stepping\s*\n"
-                  r"note: dynamic gmin stepping completed\s*$", "", kept)
-    trouble = re.search(r"(?im)^.*(\berror\b|failed|aborted|iteration limit|timestep too small|no such vector|singular).*$", kept)
-    return trouble[0].strip() if trouble else None
-
-
 def cell_states(stored):
     """.ic lines of every array cell: rows 0 and 1 of the selected columns as stored, a checkerboard elsewhere."""
     states = []
@@ -191,15 +164,23 @@ def split_measures(netlist_text):
     return lines
 
 
+def read_deck_head(title, header, netlist, reads):
+    """Title, corner, supplies, and the precharges and row clock of the reads from kit buffers."""
+    lines = [title, *includes(header, netlist), ".options method=gear reltol=1e-4", "", "VDD vdd 0 {vdd}", "VSTIM vstim 0 {vdd}", ""]
+
+    # Release both precharges with the clock and restore them after each read
+    precharge = pulse_pwl([(start - 0.1, end + 0.3) for start, end in reads])
+    lines += buffered("pch_n", precharge)
+    lines += buffered("spch_n", precharge, "sg13g2_buf_1")
+    lines += buffered("ckr", pulse_pwl(reads))
+    return lines
+
+
 def sensed_node_deck(header, netlist):
     """Array, mux and sense core: two reads with SAE held low, so each sensed node slews freely."""
     text = Path(netlist).read_text()
-    lines = ["Arksense sensed node: slew of each slice input in a read with SAE held low", *includes(header, netlist),
-             ".options method=gear reltol=1e-4", "", "VDD vdd 0 {vdd}", "VSTIM vstim 0 {vdd}", ""]
     reads = [read_window(cycle) for cycle in range(len(STORED))]
-    lines += buffered("pch_n", pulse_pwl([(start - 0.1, end + 0.3) for start, end in reads]))
-    lines += buffered("spch_n", pulse_pwl([(start - 0.1, end + 0.3) for start, end in reads]), "sg13g2_buf_1")
-    lines += buffered("ckr", pulse_pwl(reads))
+    lines = read_deck_head("Arksense sensed node: slew of each slice input in a read with SAE held low", header, netlist, reads)
     for cycle, (start, end) in enumerate(reads):
         lines += buffered(f"wl{cycle}", pulse_pwl([(start + 0.3, end)]))
     lines += static_inputs({"low": 0, **trims()})
@@ -229,13 +210,8 @@ def sensed_node_deck(header, netlist):
 def read_path_deck(header, netlist):
     """Decoder, array, mux, sense core and replica timing: two self-timed reads with the clocks from kit buffers."""
     text = Path(netlist).read_text()
-    lines = ["Arksense read path: split at SAE in two self-timed reads", *includes(header, netlist),
-             ".options method=gear reltol=1e-4", "", "VDD vdd 0 {vdd}", "VSTIM vstim 0 {vdd}", ""]
     reads = [read_window(cycle) for cycle in range(len(STORED))]
-    # Release both precharges with the clocks and restore them once the wordlines have ended at SAE
-    lines += buffered("pch_n", pulse_pwl([(start - 0.1, end + 0.3) for start, end in reads]))
-    lines += buffered("spch_n", pulse_pwl([(start - 0.1, end + 0.3) for start, end in reads]), "sg13g2_buf_1")
-    lines += buffered("ckr", pulse_pwl(reads))
+    lines = read_deck_head("Arksense read path: split at SAE in two self-timed reads", header, netlist, reads)
     lines += buffered("ckt", pulse_pwl(reads))
     row_one = pulse_pwl([(reads[1][0] - 3.0, reads[1][1] + 1.0)])
     lines += buffered("al2", row_one, "sg13g2_buf_1")
@@ -350,19 +326,19 @@ def main():
     say(f"model bench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, {supply:g} V, in {folder}")
 
     # read current
-    values = figures(run_spice(corner_deck((ROOT / "benches/blocks/array_read.sp").read_text(), header, netlist), folder, "array_read"))
+    values = figures(run_batch(corner_deck((ROOT / "benches/blocks/array_read.sp").read_text(), header, netlist), folder, "array_read"))
     read_bl, read_blb = need(values, ["read_bl_ua", "read_blb_ua"], "array_read")
     read_ua = (read_bl + read_blb) / 2
     say(f"read current {read_bl:.3f} and {read_blb:.3f} uA")
 
     # replica delay
     replica = read_cycle_only(corner_deck((ROOT / "benches/blocks/timing_replica.sp").read_text(), header, netlist))
-    values = figures(run_spice(replica, folder, "timing_replica"))
+    values = figures(run_batch(replica, folder, "timing_replica"))
     replica_ns, = need(values, ["wordline_to_sae_ns"], "timing_replica")
     say(f"wordline to SAE {replica_ns:.4f} ns")
 
     # sensed node
-    values = figures(run_spice(sensed_node_deck(header, netlist), folder, "sensed_node"))
+    values = figures(run_batch(sensed_node_deck(header, netlist), folder, "sensed_node"))
     slews = [need(values, [f"slew{cycle}_{slice_}_mv_ns" for slice_ in range(SLICES)], "sensed_node") for cycle in range(len(STORED))]
     sensed = sensed_capacitances(read_ua, slews)
     say("sensed capacitance at codes -31, 0, +31: SA_P " + ", ".join(f"{value:.2f}" for value in sensed["p"])
@@ -374,10 +350,10 @@ def main():
 
     # noise
     # The noise bench prints its operating-point figures twice, by measure and by print, so only noise_mv is read.
-    noise_mv, = need(figures(run_spice(noise_deck(header, netlist), folder, "noise"), ["noise_mv"]), ["noise_mv"], "noise")
+    noise_mv, = need(figures(run_batch(noise_deck(header, netlist), folder, "noise"), ["noise_mv"]), ["noise_mv"], "noise")
 
     # transistor reads
-    values = figures(run_spice(read_path_deck(header, netlist), folder, "read_path"))
+    values = figures(run_batch(read_path_deck(header, netlist), folder, "read_path"))
     transistors = [need(values, [f"split{cycle}_{slice_}_mv" for slice_ in range(SLICES)], "read_path") for cycle in range(len(STORED))]
     path_delays = need(values, [f"wordline_to_sae{cycle}_ns" for cycle in range(len(STORED))], "read_path")
 

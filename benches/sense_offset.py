@@ -215,6 +215,33 @@ def spice_environment(folder):
     return environment
 
 
+def run_batch(deck, folder, name):
+    """Run one deck in batch mode and return its log; an error, a failed measure or a crash raises."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=spice_environment(folder),
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SearchError(f"{name}: ngspice exited with {done.returncode}; see {name}.log")
+    trouble = log_trouble(log)
+    if trouble:
+        raise SearchError(f"{name}: {trouble}; see {name}.log")
+    return log
+
+
+def log_trouble(log):
+    """The first line of an ngspice log that voids the run, or None."""
+    # A failed stepping method is followed by the next one; only a failure that ends the run counts.
+    kept = re.sub(r"(?im)^warning: (source|gmin|dynamic gmin|true gmin) stepping failed\s*$", "", log)
+    # A singular matrix at the first operating point that gmin stepping then resolves is not a failure.
+    kept = re.sub(r"(?im)^warning: singular matrix:.*\n\s*note: starting dynamic gmin stepping\s*\n"
+                  r"note: dynamic gmin stepping completed\s*$", "", kept)
+    trouble = re.search(r"(?im)^.*(\berror\b|failed|aborted|iteration limit|timestep too small|no such vector|not found|singular).*$", kept)
+    return trouble[0].strip() if trouble else None
+
+
 class Strobes:
     """One ngspice process in pipe mode that strobes the circuit at 100 MHz in one transient.
 

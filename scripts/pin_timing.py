@@ -17,6 +17,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from sense_offset import log_trouble  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "arksense.limits.toml"
 CONTROL = ROOT / "spice" / "control.spice"
 LOAD_BLOCKS = [ROOT / "spice" / f"{name}.spice" for name in ("timing", "decoder", "colmux")]
@@ -54,7 +58,6 @@ WINDOW_NS = 1.0
 RESOLUTION_NS = 0.010
 
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
-TROUBLE = re.compile(r"error|failed|no such vector|not found|timestep too small|singular", re.IGNORECASE)
 
 
 class PinTimingError(Exception):
@@ -431,9 +434,9 @@ def run_ngspice(deck_text, folder, name):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise PinTimingError(f"ngspice exited with {result.returncode} on {deck}")
-    trouble = [line for line in log.splitlines() if TROUBLE.search(line)]
+    trouble = log_trouble(log)
     if trouble:
-        raise PinTimingError(f"{deck}: {trouble[0].strip()}")
+        raise PinTimingError(f"{deck}: {trouble}")
     return log
 
 

@@ -62,22 +62,6 @@ def test_corner_deck_without_corner_lines_fails(tmp_path):
         model.corner_deck("Title\nVDD vdd 0 1.2\n.end\n", "h.spice", str(netlist))
 
 
-def test_log_trouble_passes_resolved_operating_points_only():
-    print("judging ngspice logs")
-    good = "wordline_to_sae_ns = 5.1e-01\nWarning: singular matrix:  check node xdecoder.pdh0\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
-    assert model.log_trouble(good) is None
-    assert model.log_trouble("Warning: gmin stepping failed\nNote: Transient op finished successfully\n") is None
-    stepped = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
-               "Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n")
-    assert model.log_trouble(stepped) is None
-    given_up = stepped.replace("Note: Source stepping completed", "Warning: source stepping failed\ndoAnalyses: iteration limit reached")
-    assert model.log_trouble(given_up) == "doAnalyses: iteration limit reached"
-    assert model.log_trouble("Warning: singular matrix:  check node a\n") == "Warning: singular matrix:  check node a"
-    assert "failed" in model.log_trouble("meas tran rwl trig v(ckt) val=0.6 rise=1 failed!\n")
-    assert "Timestep too small" in model.log_trouble("doAnalyses: TRAN:  Timestep too small; time = 3e-9\n")
-    assert "Error" in model.log_trouble("Error on line 12: unknown model\n")
-
-
 def test_read_cycle_only_keeps_the_circuit_and_times_the_read():
     print("cutting the timing deck to its read")
     deck = ("Timing\nxtiming SAE WLOFF DWL CKT WEL TRIML vdd 0 timing\n.control\nset num_threads=1\ntran 10p 23n\n"

@@ -201,3 +201,19 @@ def test_environment_paths_need_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SearchError):
         sense_offset.environment_paths()
+
+
+def test_log_trouble_passes_resolved_operating_points_only():
+    print("judging ngspice logs")
+    good = "wordline_to_sae_ns = 5.1e-01\nWarning: singular matrix:  check node xdecoder.pdh0\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert sense_offset.log_trouble(good) is None
+    assert sense_offset.log_trouble("Warning: gmin stepping failed\nNote: Transient op finished successfully\n") is None
+    stepped = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+               "Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n")
+    assert sense_offset.log_trouble(stepped) is None
+    given_up = stepped.replace("Note: Source stepping completed", "Warning: source stepping failed\ndoAnalyses: iteration limit reached")
+    assert sense_offset.log_trouble(given_up) == "doAnalyses: iteration limit reached"
+    assert sense_offset.log_trouble("Warning: singular matrix:  check node a\n") == "Warning: singular matrix:  check node a"
+    assert "failed" in sense_offset.log_trouble("meas tran rwl trig v(ckt) val=0.6 rise=1 failed!\n")
+    assert "Timestep too small" in sense_offset.log_trouble("doAnalyses: TRAN:  Timestep too small; time = 3e-9\n")
+    assert "Error" in sense_offset.log_trouble("Error on line 12: unknown model\n")
