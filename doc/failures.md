@@ -74,19 +74,23 @@ Each entry is a failure met while the macro was designed, with its cause and the
 
 ## Model and its bench
 
-**The model bench stopped on the noise deck's log.** The noise bench prints its operating-point figures twice, once by its measures and once by its print line, and the bench refused a figure printed twice. It now reads only noise_mv from that log.
+**The model bench stopped on the noise deck's log.** The noise bench prints its operating-point figures twice, once by its measures and once by its print line, and the bench refused a figure printed twice (`signoff sim signoff/arksense.toml model --corner tt`, schematic). It now reads only noise_mv from that log. At ss the same deck's operating point reports dynamic and true gmin stepping as failed before source stepping completes, and the bench stopped on those notes too; it now takes a failed stepping method as a failure only when no later method completes.
 
 **The replica deck ended in NaN at ss.** The timing block's deck skips gmin stepping, which the block runs by `scripts/run_block.sh` do not need. Under signoff's corner header, which selects KLU, source stepping alone left every node at NaN at ss (`signoff sim signoff/arksense.toml model --corner ss`), so the model bench leaves gmin stepping on. At ff gmin stepping then reports a singular matrix before it completes, and the bench accepts that note only when the stepping completes after it.
 
-**The replica deck spent most of its time on cycles the model does not use.** The timing block's deck runs a read, a write and a trim strobe in 23 ns, with the column mux and sense core as SAE's load. The model needs only the read's wordline to SAE, so the bench cuts the deck to its first 5 ns, which gives the same 0.7717 ns at ss in 18 CPU-seconds where the whole deck took about 50 to 80.
+**The replica deck spent most of its time on cycles the model does not use.** The timing block's deck runs a read, a write and a trim strobe in 23 ns, with the column mux and sense core as SAE's load. The model needs only the read's wordline to SAE, so the bench cuts the deck to its first 5 ns, which gives the same 0.7717 ns at ss in 18 CPU-seconds where the whole deck took about 50 to 80 (the deck run alone on the corner header of `signoff sim signoff/arksense.toml model --corner ss`, schematic).
+
+**Shorter reads did not make the model bench cheaper.** To free CPU time, the transistor read was tried with its two reads 5 ns apart instead of 10, and the sensed-node deck ended 2 ns after its second wordline (`signoff sim signoff/arksense.toml model` at ss and ff, schematic). The figures stayed within 0.13 mV, but the read took 87 s at ff against 82 s in the CI run of commit 2cfefa6: ngspice's statistics gave 51 s of transient and about 30 s of operating point and netlist expansion, and the idle precharge phases that were cut cost few time points. The bench was left at 10 ns.
 
 ## Trim controller benches
 
-**Offsets written by the testbench did not always reach the model.** The first top copied each slice's offsets into the model whenever one of them changed, from a copy that an initial block made at time zero, which could race with the testbench's first writes, and a value written equal to the old one never reached the model. The top now copies all three offsets of every slice on the rising edge of a load input.
+**Offsets written by the testbench did not always reach the model.** In the first cut of the cocotb testbench (logic simulation in Icarus), the top copied each slice's offsets into the model whenever one of them changed, from a copy that an initial block made at time zero, which could race with the testbench's first writes, and a value written equal to the old one never reached the model. The top now copies all three offsets of every slice on the rising edge of a load input.
 
-**The flow's DRC check counted 1,488 false violations.** In OpenROAD 26Q2 the router's DRC check, run after parasitic extraction in the same session, reports shorts, spacing and minimum-area errors that a session without extraction does not. The final timing script checks DRC before it extracts, and each corner is extracted in its own session, because a second `adjust_rc` in one session does not start from the nominal values (the fast corner's parasitics came out at 0.80 of nominal instead of 0.89).
+**The flow's DRC check counted 1,488 false violations.** In runs of `scripts/controller_flow.sh` on 2026-12-26, with OpenROAD 26Q2, the router's DRC check, run after parasitic extraction in the same session, reports shorts, spacing and minimum-area errors that a session without extraction does not. The final timing script checks DRC before it extracts, and each corner is extracted in its own session, because a second `adjust_rc` in one session does not start from the nominal values (the fast corner's parasitics came out at 0.80 of nominal instead of 0.89).
 
 **The constraints took Q at 2 ns.** The first constraints gave `sense` the same 2 ns input delay as the other inputs, where the macro's Q may come as late as its access limit of 3.5 ns after the rising edge. With 3.5 ns the worst setup slack at the slow corner went from 0.92 ns to 0.29 ns (`signoff sim signoff/arksense.toml controller_flow`), on a path from `sense` through the majority to a code register.
+
+**Setups of zero that the row path could not use.** The first cut of the pin timing script judged a setup by the latch output alone at the end of the high phase, and gave setups of -0.015 to +0.016 ns (`make pins`, control block on transistors, schematic). At those points the latch outputs settled 0.17 to 0.68 ns after CLK, after the row clock CKR had risen (0.14 ns at tt), and a late CE still let CKR pulse to 1.21 V. A setup now passes only when the latch output has settled before CKR crosses VDD/2, and, for CE and TRIM_EN, when CKR stays low in a cycle that they disable, which gives 0.02 to 0.22 ns.
 
 ## Benches
 
