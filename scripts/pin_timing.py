@@ -7,7 +7,6 @@ import os
 import re
 import resource
 import shutil
-import subprocess
 import sys
 import threading
 import time
@@ -19,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from sense_offset import log_trouble  # noqa: E402
+from sense_offset import SearchError, run_batch  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "arksense.limits.toml"
 CONTROL = ROOT / "spice" / "control.spice"
@@ -426,18 +425,10 @@ def loads_from(wave, vdd):
 def run_ngspice(deck_text, folder, name):
     """Run one deck in folder and return its log; any failure raises."""
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise PinTimingError(f"ngspice exited with {result.returncode} on {deck}")
-    trouble = log_trouble(log)
-    if trouble:
-        raise PinTimingError(f"{deck}: {trouble}")
-    return log
+    try:
+        return run_batch(deck_text, folder, name)
+    except SearchError as error:
+        raise PinTimingError(f"{folder}: {error}") from None
 
 
 class Session:
