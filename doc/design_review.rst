@@ -285,7 +285,7 @@ schematic simulation.
      - The fault now fails the project's row on the model's split at code 0, which the model bench
        computes from block decks at each corner and which meets its row without the fault. The catch by
        bitline_split waits until that row is met at ff.
-     - ``fault_replica_count`` (faults check of every run); ``fault_replica_count_split`` in the pending list
+     - ``fault_replica_count`` (faults check of every run); ``bitline_split`` in the pending list
    * - L1
      - The input pair's common centroid maps each finger onto the same input under a left-right mirror,
        while the switches, SAE, latch and reset row are left-right mirrors, so SA_P and SA_N, and dp and

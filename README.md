@@ -75,7 +75,7 @@ Each fault is a patch that signoff applies to a copy of the project; its first l
 |---|---|---|---|
 | fault_layout_finger | `tests/faults/layout_finger.patch`: one input finger of a slice wired to the other input in the layout script | LVS of the drawn core | caught |
 | fault_slice_sizing | `tests/faults/slice_sizing.patch`: a slice's INN device 0.96 um wide instead of 9.6 um | strobe_decisions, 4 wrong decisions at tt, ss and ff | caught |
-| fault_replica_count | `tests/faults/replica_count.patch`: two of the replica's three pull-down cells idle | model_split_code0, a row of the project's own: the model's replica delay 1.44, 1.93 and 1.36 ns and its split at code 0 311, 271 and 359 mV at tt, ss and ff, against 0.56, 0.77 and 0.52 ns and 121, 109 and 136 mV without the fault | caught; the catch by bitline_split waits until that row is met at ff (`signoff/pending`, fault_replica_count_split) |
+| fault_replica_count | `tests/faults/replica_count.patch`: two of the replica's three pull-down cells idle | model_split_code0, a row of the project's own: the model's replica delay 1.44, 1.93 and 1.36 ns and its split at code 0 311, 271 and 359 mV at tt, ss and ff, against 0.56, 0.77 and 0.52 ns and 121, 109 and 136 mV without the fault | caught; the catch by bitline_split waits until that row is met at ff (`signoff/pending`, bitline_split) |
 | fault_majority | `tests/faults/majority.patch`: the controller's majority threshold three strobes of seven instead of four | controller_bench, 2 failed cases of 12 (split_votes, idle_strobe) | caught |
 
 ## Using it
