@@ -159,8 +159,8 @@ schematic simulation.
        123 minutes and failed on run time-outs, past CI's 120 minutes.
      - Serious
      - Profiled: device evaluation is 93 % of a macro run, 3.5 to 4 Newton iterations a time point. Three
-       attempts on the cost are recorded; the budget is still missed and pending (495 CPU-minutes and 75
-       minutes on eight cores in the CI run of commit 2cfefa6, 634 and 96 in that of commit dd08eeb). Every run's time limit is at least three
+       attempts on the cost are recorded; the budget is still missed and pending (522 CPU-minutes and 79
+       minutes on eight cores in the CI run of commit bb2f739, 634 and 96 in that of commit dd08eeb). Every run's time limit is at least three
        times its time in that run, so no run times out on a host up to three times slower.
      - CI wall time printed by ``.ci/run``; README run-time table; ``cpu_budget`` in the pending list
    * - F2
@@ -225,7 +225,7 @@ schematic simulation.
      - The input load is not fixed yet, so the model's sensed capacitance follows the code: the model bench
        measures it for each side at codes -31, 0 and +31 and the model interpolates between them. The model
        is compared with every read of a transistor read at codes 0, +31 and -31, and its largest error was
-       7.86, 4.72 and 8.99 % at tt, ss and ff in the CI run of commit 2cfefa6.
+       7.86, 4.72 and 8.99 % at tt, ss and ff in the CI run of commit bb2f739.
      - ``model_split`` (tt, ss and ff)
    * - F11
      - The kit's LU.b check passes an N+ area that reaches past 20 um from a tie.

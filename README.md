@@ -25,7 +25,7 @@ Arksense is a 64-word by 4-bit (16 x 16 bit) synchronous single-port SRAM hard m
 
 ## Results
 
-The tables below are the ones that `signoff run` writes (`build/signoff/arksense/spec/table.md` and `build/signoff/sense_core/spec/table.md`), from the whole CI run recorded in `doc/signoff_run.md` (commit 2cfefa6, 2026-12-26). Rows that are not met stand in `signoff/pending` with their reasons, and `doc/attempts/` records the attempts on them.
+The tables below are the ones that `signoff run` writes (`build/signoff/arksense/spec/table.md` and `build/signoff/sense_core/spec/table.md`), from the whole CI run recorded in `doc/signoff_run.md` (commit bb2f739, 2026-12-26). Rows that are not met stand in `signoff/pending` with their reasons, and `doc/attempts/` records the attempts on them.
 
 The macro's rows come from transistor-level simulation of the schematic netlists with estimated wire loads, the sense core included: the core is drawn and extracted, but the macro's benches do not take its extracted netlist yet (`signoff/pending`, core_extracted_in_macro), so a row whose name says "extracted" or "with the extracted sense core" was measured on the schematic core, as its status says. The model rows compare the read path model, whose parameters come from block decks on the schematic, with a transistor read of the schematic. The controller's rows come from logic simulation in Icarus and from the OpenROAD flow, and signoff reports them as met without a netlist.
 
@@ -110,32 +110,31 @@ Two commands do all set-up on a fresh machine:
 
 ## Run time
 
-Each bench run is one ngspice thread in a folder of its own. The times below are the wall time of one run (from its first file written to its last) in the CI run of commit 2cfefa6 recorded in `doc/signoff_run.md`, with the two configurations sharing eight cores at a load of about eight to ten, so they are close to CPU time. All runs are on the schematic netlists except those of `sense_core.toml`, which simulate the extracted core.
+Each bench run is one ngspice thread in a folder of its own. The times below are the wall time of one run (from its first file written to its last) in the CI run of commit bb2f739 recorded in `doc/signoff_run.md`, with the two configurations sharing eight cores at a load of about eight to ten, so they are close to CPU time. All runs are on the schematic netlists except those of `sense_core.toml`, which simulate the extracted core.
 
 | Bench | Runs in CI | tt (min) | ff (min) | ss (min) | Run-minutes, all corners |
 |---|---|---|---|---|---|
-| pattern | 12 (4 column addresses x 3 corners) | 16.8 | 13.3 | 16.9 | 185 |
-| trim_search | 15 (5 samples x 3 corners) | 6.9 | 6.6 | 7.1 | 101 |
-| trim | 3 | 28.0 | 26.9 | 26.4 | 81 |
-| offset | 30 (samples at tt) | 1.6 | | | 45 |
-| read | 3 | 10.4 | 9.4 | 10.9 | 31 |
-| model | 3 | 5.3 | 4.9 | 6.6 | 17 |
-| address | 1 | 6.8 | | | 7 |
-| strobe | 3 | 1.1 | 1.1 | 1.1 | 3 |
-| power | 1 | 3.3 | | | 3 |
+| pattern | 12 (4 column addresses x 3 corners) | 17.4 | 13.4 | 17.5 | 191 |
+| trim_search | 15 (5 samples x 3 corners) | 7.5 | 7.1 | 7.4 | 108 |
+| trim | 3 | 29.7 | 28.9 | 28.7 | 87 |
+| offset | 30 (samples at tt) | 1.8 | | | 50 |
+| read | 3 | 10.4 | 9.6 | 11.2 | 31 |
+| model | 3 | 5.7 | 5.2 | 6.9 | 18 |
+| address | 1 | 7.2 | | | 7 |
+| strobe | 3 | 1.3 | 1.3 | 1.5 | 4 |
+| power | 1 | 3.2 | | | 3 |
 | controller_flow (OpenROAD, two threads) | 1 | 1.5 | | | 1.5 |
 | noise | 1 | 0.3 | | | 0.3 |
 | controller_bench and controller_reset | 2 | under 0.1 | | | under 0.1 |
-| sense_core: trim_ends (extracted core) | 3 | 8.7 | 7.7 | 9.1 | 26 |
-| sense_core: input_load (extracted core) | 3 | 0.4 | 0.5 | 0.5 | 1.4 |
-| sense_core: DRC of the drawn core | 1 | 8.9 | | | 9 |
-| faults: model with fault_replica_count | 3 | 5.0 | 4.9 | 6.2 | 16 |
-| faults: strobe with fault_slice_sizing | 3 | 1.1 | 1.0 | 1.1 | 3 |
+| sense_core: trim_ends (extracted core) | 3 | 9.0 | 7.8 | 10.1 | 27 |
+| sense_core: input_load (extracted core) | 3 | 0.6 | 0.4 | 0.5 | 1.5 |
+| faults: model with fault_replica_count | 3 | 5.5 | 5.0 | 6.7 | 17 |
+| faults: strobe with fault_slice_sizing | 3 | 1.3 | 1.2 | 1.4 | 4 |
 | faults: controller_bench with fault_majority | 1 | under 0.1 | | | under 0.1 |
 
-The whole CI run, from a clean clone with an empty HOME on eight cores, took 4,506 s (75 minutes) of wall time and 495 CPU-minutes (29,591 s user and 93 s system time of `.ci/run`). This misses the plan's CPU budget, an aim of 240 and at most 320 CPU-minutes, by about 1.5 times; `signoff/pending` (cpu_budget) and `doc/attempts/` hold the reason and the three attempts. 495 CPU-minutes need at least five busy cores to finish within CI's 120 minutes, so on a machine with fewer cores CI would run past its limit; this is the plan's reason for the budget. Earlier clean-clone runs on the same kind of machine took 634 CPU-minutes (commit dd08eeb), 622 (896dd09) and 558 (f6ee924), and one of commit cb5879d on another host of this kind took 825 CPU-minutes and over 6,700 s, so the host's speed moves the total by more than the design does.
+The whole CI run, from a clean clone with an empty HOME on eight cores, took 4,740 s (79 minutes) of wall time and 522 CPU-minutes (31,243 s user and 98 s system time of `.ci/run`). An earlier run of the same design, on commit 2cfefa6, took 4,506 s and 495 CPU-minutes. This misses the plan's CPU budget, an aim of 240 and at most 320 CPU-minutes, by about 1.6 times; `signoff/pending` (cpu_budget) and `doc/attempts/` hold the reason and the three attempts. 522 CPU-minutes need at least five busy cores to finish within CI's 120 minutes, so on a machine with fewer cores CI would run past its limit; this is the plan's reason for the budget. Earlier clean-clone runs on the same kind of machine took 634 CPU-minutes (commit dd08eeb), 622 (896dd09) and 558 (f6ee924), and one of commit cb5879d on another host of this kind took 825 CPU-minutes and over 6,700 s, so the host's speed moves the total by more than the design does.
 
-In this run's own times the model bench adds 17 run-minutes, its rerun under the replica-count fault 16, and the controller's flow 1.5, about 34 in all. The fault was moved from bitline_split to the model's split, so the three reads that it reran while signoff refused it (31 run-minutes at this run's read times, 37 in the run of dd08eeb) are gone. The two nearly cancel: by this run's times the additions exceed what was freed by about 3 run-minutes, under 1 % of the run.
+In this run's own times the model bench adds 18 run-minutes, its rerun under the replica-count fault 17, and the controller's flow 1.5, about 36 in all. The fault was moved from bitline_split to the model's split, so the three reads that it reran while signoff refused it (31 run-minutes at this run's read times, 37 in the run of dd08eeb) are gone. By this run's times the additions exceed what was freed by about 5 run-minutes, about 1 % of the run; the whole run's CPU time did not grow against the earlier runs on this kind of machine.
 
 The cost of one macro cycle and one strobe, from ngspice's own statistics (`rusage all`), was measured on copies of the CI run's decks of commit 896dd09 at tt, each run as one thread while that CI run was still busy, so the CPU seconds are those of a loaded host. ngspice times its phases by the clock, so each run's user time is shared out over its operating point, transient and netlist expansion in the proportions of those clock times. The shares of device evaluation (matrix load) and of factoring are shares of the transient analysis time.
 

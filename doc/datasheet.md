@@ -81,7 +81,7 @@ The controller was taken through the kit's stock OpenROAD flow for sg13g2_stdcel
 
 ## Results
 
-All figures below come from the CI run of commit 2cfefa6 recorded in `doc/signoff_run.md`, at the corners of the lock: tt (1.20 V, 27 C), ss (1.08 V, -20 C, passives wcs) and ff (1.32 V, 100 C, passives bcs).
+All figures below come from the CI run of commit bb2f739 recorded in `doc/signoff_run.md`, at the corners of the lock: tt (1.20 V, 27 C), ss (1.08 V, -20 C, passives wcs) and ff (1.32 V, 100 C, passives bcs).
 
 | Figure | Source | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
@@ -119,7 +119,7 @@ The plots are drawn by `make plots` from the same CI run (schematic). The offset
 
 ![Sense core layout](sense_core_layout.png)
 
-The core holds four slices in 143.33 by 257.93 um (36,969 um2). Each slice has its input pair between two trim rows, each trim row with its own switch rows beside it, the latch, reset and output rows above, and the select logic at the top edge. The inputs enter from the bottom edge and SO leaves at the top. The figures below come from the core's configuration in the CI run of commit 2cfefa6, on the layout script of this release, which passed the core's DRC, LVS and extraction (`signoff run signoff/sense_core.toml` of 2026-12-25 gave the same figures). They are from the extracted core, with the colmux as a schematic, and the macro's own figures above still come from the schematic core.
+The core holds four slices in 143.33 by 257.93 um (36,969 um2). Each slice has its input pair between two trim rows, each trim row with its own switch rows beside it, the latch, reset and output rows above, and the select logic at the top edge. The inputs enter from the bottom edge and SO leaves at the top. The figures below come from the core's configuration in the CI run of commit bb2f739, on the layout script of this release, which passed the core's DRC, LVS and extraction (`signoff run signoff/sense_core.toml` of 2026-12-25 gave the same figures). They are from the extracted core, with the colmux as a schematic, and the macro's own figures above still come from the schematic core.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
@@ -144,7 +144,7 @@ where t_replica is the replica delay from wordline to SAE and C_S(code) is the c
 
 The model bench (`benches/model.py`) takes these parameters at each corner from block decks simulated in the same run: the read current from the array deck, t_replica from the first cycle of the timing deck, C_S from the slew of the sensed node in two reads of the colmux and sense core with the slices at codes 0, +31, -31 and 0, the offset line from a strobe search at codes 0, +31, -31 and 16, and the noise from the noise bench. It then reads the model and a transistor netlist of the read path (decoder, array, timing, colmux and sense core) at the same codes, with opposite data in the two reads, and compares every split. The model's own figures are printed beside the comparison, so a change of the split can be traced to the current, the capacitance or the delay.
 
-The model's parameters and its splits against the transistors, from the model bench of the CI run of commit 2cfefa6 (`doc/signoff_run.md`). The parameters come from block decks on the schematic netlists, and the transistor splits from the schematic read path.
+The model's parameters and its splits against the transistors, from the model bench of the CI run of commit bb2f739 (`doc/signoff_run.md`). The parameters come from block decks on the schematic netlists, and the transistor splits from the schematic read path.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -36,6 +36,6 @@ The input pair is drawn A B A B over B A B A, a common centroid whose mirror ima
 
 ## Model and planted faults
 
-The model's sensed capacitance is measured at codes -31, 0 and +31 for each side from the slew of the sensed node with the read current of the cell, and the model takes each code between them on a straight line, because the input load still moves with the code (86 to 191 fF on the drawn core in `signoff run signoff/sense_core.toml`, and 81 to 134 fF at tt on the schematic in the model bench of the CI run of commit 2cfefa6). The model's replica delay is the timing block's wordline to SAE, so its split is the read current over the sensed capacitance times that delay.
+The model's sensed capacitance is measured at codes -31, 0 and +31 for each side from the slew of the sensed node with the read current of the cell, and the model takes each code between them on a straight line, because the input load still moves with the code (86 to 191 fF on the drawn core in `signoff run signoff/sense_core.toml`, and 81 to 134 fF at tt on the schematic in the model bench of the CI run of commit bb2f739). The model's replica delay is the timing block's wordline to SAE, so its split is the read current over the sensed capacitance times that delay.
 
 The planted replica-count fault is caught by a row of the project's own, model_split_code0, the model's split at code 0 (60 to 180 mV, the bitline split's window), and not by bitline_split. signoff accepts a fault only where its row passes without it, and bitline_split misses at ff at codes +31 and -31, so the fault was refused there and its three reruns of the read (about 37 CPU-minutes) bought nothing. The model's split moves with the fault through the replica delay, which the model bench measures on the patched timing block. The catch by bitline_split waits until that row is met at every corner.

@@ -1,6 +1,6 @@
 # Sign-off run
 
-The figures in the README and the datasheet come from one run of `bash .ci/run` in a clean clone of commit 2cfefa6, made on 2026-12-26 with `CI=true` and an empty HOME on eight cores. It ran the unit tests (254 passed), then `signoff run signoff/arksense.toml` and `signoff run signoff/sense_core.toml -j 2` side by side. The run took 4,506 s of wall time and 495 CPU-minutes (29,591 s user and 93 s system time), and `.ci/run` exited 0.
+The figures in the README and the datasheet come from one run of `bash .ci/run` in a clean clone of commit bb2f739, made on 2026-12-26 with `CI=true` and an empty HOME on eight cores. It ran the unit tests (254 passed), then `signoff run signoff/arksense.toml` and `signoff run signoff/sense_core.toml -j 2` side by side. The run took 4,740 s of wall time and 522 CPU-minutes (31,243 s user and 98 s system time), and `.ci/run` exited 0. An earlier run of commit 2cfefa6, whose circuits, benches and seeds are the same, took 4,506 s and 495 CPU-minutes and gave the same figures in every table below and in the macro's table of rows; `make drift` ran on its build folder.
 
 Both configurations ended in SIGNOFF OPEN: every item that failed is listed in `signoff/pending`. The macro's rows were simulated on the schematic netlists with estimated wire loads, the sense core included; the rows of `sense_core.toml` other than its layout rows simulate the extracted drawn core. The model rows compare the read path model, with parameters from block decks on the schematic, with a transistor read of the schematic read path, and the controller's rows come from Icarus and the OpenROAD flow.
 
