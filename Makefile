@@ -8,11 +8,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := spice/array.spice benches/read.sp benches/pattern.sp benches/address.sp benches/power.sp
 
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
+STUDY_DECKS := $(wildcard benches/blocks/study/*.sp)
 BLOCK_CORNERS ?= tt ss ff
 
 export PDK = ihp-sg13g2
 
-.PHONY: all setup generated rtl unit signoff test read bench blocks crossings drift plots flow controller pins check-generated clean
+.PHONY: all setup generated rtl unit signoff test read bench blocks sigma crossings drift plots flow controller pins check-generated clean
 
 all: generated rtl layout
 
@@ -89,9 +90,9 @@ drift:
 plots:
 	$(PYTHON) scripts/plots.py build/signoff/arksense --out doc
 
-# block decks at named corners, results kept in build/blocks
+# block decks and the slice study's decks at named corners, results kept in build/blocks
 blocks:
-	@for deck in $(BLOCK_DECKS); do \
+	@for deck in $(BLOCK_DECKS) $(STUDY_DECKS); do \
 	  for corner in $(BLOCK_CORNERS); do \
 	    bash scripts/run_block.sh $$deck $$corner || exit 1; \
 	  done; \
@@ -109,6 +110,13 @@ crossings:
 	    bash scripts/run_block.sh $$0 $$1 > build/blocks/$$name.out 2>&1; status=$$?; \
 	    echo "exit $$status" >> build/blocks/$$name.out; echo "$$name: exit $$status"'
 	$(PYTHON) scripts/crossings.py --corners "$(CROSSING_CORNERS)" --out doc/crossings.md
+
+# untrimmed offset sigma of a slice study candidate, 30 mismatch samples of four slices at tt
+SIGMA_CANDIDATE ?= benches/blocks/study/first.spice
+SIGMA_JOBS ?= 2
+
+sigma:
+	$(PYTHON) scripts/slice_sigma.py $(SIGMA_CANDIDATE) --jobs $(SIGMA_JOBS) --out build/slice_sigma
 
 # trim controller through the OpenROAD flow, results in build/flow
 # The flow's make does not rebuild after a change of config.mk or the SDC, so every run starts clean.

@@ -15,9 +15,8 @@ def main():
     print(f"offset search at code 0 in {folder}", flush=True)
     offsets = measure_offsets([0] * SLICES, header, netlist, folder, *WINDOW_MV, STEPS,
                               log=lambda text: print(text, flush=True))
-    print(f"offset_mv = {offsets[0]:.4f}")
-    for slice_ in range(1, SLICES):
-        print(f"offset{slice_}_mv = {offsets[slice_]:.4f}")
+    for offset in offsets:
+        print(f"offset_mv = {offset:.4f}")
     return 0
 
 

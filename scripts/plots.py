@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import gen_benches  # noqa: E402
 
 CORNERS = ("ss", "tt", "ff")
+SLICES = 4
 FIGURE = r"(?m)^\s*{name}\s*=\s*(\S+)\s*$"
 
 # the sweep lines of benches/sense_offset.py; lines of a code "after a 1" or "after a 0" are memory strobes, not the sweep
@@ -108,9 +109,14 @@ def sample_logs(runs, bench, corner):
 
 
 def untrimmed_offsets(logs):
-    """Every slice's offset at code 0 from the offset bench's sample logs."""
-    names = ("offset_mv", "offset1_mv", "offset2_mv", "offset3_mv")
-    return [value for text in logs for name in names for value in figure_values(text, name)]
+    """Every slice's offset at code 0 from the offset bench's sample logs, four a sample."""
+    offsets = []
+    for text in logs:
+        values = figure_values(text, "offset_mv")
+        if len(values) != SLICES:
+            raise PlotError(f"{len(values)} offsets in a sample, not {SLICES}")
+        offsets += values
+    return offsets
 
 
 def trimmed_offsets(logs):

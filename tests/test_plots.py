@@ -61,10 +61,12 @@ def test_figure_values_reads_every_line_and_fails_on_garbled():
 
 
 def test_untrimmed_offsets_take_every_slice():
-    log = "offset_mv = 4.0\noffset1_mv = -3.0\noffset2_mv = 2.0\noffset3_mv = -1.0\n"
+    log = "offset_mv = 4.0\noffset_mv = -3.0\noffset_mv = 2.0\noffset_mv = -1.0\n"
     assert plots.untrimmed_offsets([log, log.replace("4.0", "5.0")]) == [4.0, -3.0, 2.0, -1.0, 5.0, -3.0, 2.0, -1.0]
     with pytest.raises(plots.PlotError):
         plots.untrimmed_offsets(["offset_mv = 4.0\n"])
+    with pytest.raises(plots.PlotError):
+        plots.untrimmed_offsets([log + "offset_mv = 6.0\n"])
 
 
 def test_trimmed_offsets_keep_the_worse_with_its_sign_in_both_orders():

@@ -1,0 +1,2 @@
+* inner
+R2 b 0 2k

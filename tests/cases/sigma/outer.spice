@@ -1,0 +1,3 @@
+* outer
+.include inner.spice
+R1 a 0 1k
