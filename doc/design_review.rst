@@ -240,7 +240,9 @@ schematic simulation.
      - Serious
      - Not fixed yet: the second design of the slice measures the trimmed offset in read conditions and
        holds the flip points of trim strobes and reads at code 0 within 0.3 mV by a row of the project's
-       own. Until then the trimmed offset is measured in the strobe deck.
+       own. Until then the trimmed offset is measured in the strobe deck. In the slice study (changes to
+       the plan, "Sense slice, second design: trims compared"), the source-switched slice chosen there has
+       held and floating steps within 0.31 mV of each other at tt and ss.
      - ``offset_trimmed`` (strobe deck, pending with ``trim_step``)
    * - F13
      - SAE's driver (1.5/3.0 um) drives about 110 fF of gates and 144 fF of drawn wiring, so SAE rises in
@@ -253,7 +255,10 @@ schematic simulation.
      - The 16/0.5 um latch switches about 1.5 pF a read, read power is 0.299 mW against 0.3 mW on the
        schematic and 0.395 mW on the drawn core, and a slice decides 0.54 to 1.06 ns after SAE.
      - Serious
-     - Not fixed yet: the latch sizes are part of the study of the second slice.
+     - Not fixed yet: in the slice study the chosen source-switched slice, with a 3/0.13 um latch, decides
+       in 0.26 ns at tt and 0.60 ns at ss with 2 mV and switches 120 to 134 fF a strobe against 282 to
+       422 fF for the first slice; the sweep of latch sizes and the sigma over 120 values of that slice
+       are still open.
      - ``read_power``; ``offset_sigma``; ``corner_crossings`` in the pending list
    * - F15
      - The replica's XRM1 (10/0.26 um NMOS, about 49 fF) copies neither the size nor the bias of the sensed
@@ -269,15 +274,17 @@ schematic simulation.
      - Serious
      - Not fixed yet: the schematic keeps the 0.6 um input precharge, which gives no wrong decision on the
        schematic core, and the trial runs on the drawn core needed 2.4 um. A trim whose input load never
-       switches comes with the second slice.
+       switches comes with the second slice: the chosen source-switched slice's input load moves by at
+       most 0.07 % over the code in the slice study.
      - ``strobe_decisions`` (tt, ss and ff, schematic); ``core_extracted_in_macro`` in the pending list
    * - F17
      - The offset bench prints slice 0's offset as offset_mv and the others under other names, so
        offset_sigma judges 30 values of slice 0 only (3.45 mV, where all four slices pool to 4.6 mV on
        another seed).
      - Serious
-     - Not fixed yet: the offset bench prints every slice as offset_mv in the study of the second slice.
-     - ``offset_sigma``
+     - The offset bench prints every slice's offset as offset_mv, so offset_sigma takes its sigma over 120
+       values, and the offset histogram reads four values a sample.
+     - ``offset_sigma`` (30 samples of four slices at tt); ``tests/test_plots.py``
    * - M1
      - fault_replica_count was refused, because signoff takes a fault only where its row passes without
        it, and bitline_split misses at ff; its three reruns of the read cost about 37 CPU-minutes.

@@ -1,0 +1,9 @@
+Arksense slice study: the steered slice, drain-steered trim
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.include ../../spice/colmux.spice
+.include ../../benches/blocks/study/steered.spice
+.param vdd=1.20
+.options method=gear
+.include ../../benches/blocks/study/study.spice
+.end

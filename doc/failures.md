@@ -163,6 +163,8 @@ The resized slice gives an offset sigma of 4.43 mV for slice 0 over the 30 sampl
 
 **Applied differences reached the inputs at half strength.** With the slice-input precharge released half a nanosecond before SAE, as in the macro, the bitlines settle through their 10 kOhm source for only that time, so 10 mV applied gave 4.55 mV at the inputs when SAE crossed VDD/2, and the offsets read twice too large. Every strobe now records the input difference at the SAE crossing, and a line fitted through the strobes of a search gives the flip in input terms (gain 0.46 to 0.49 on the schematic).
 
+**The slice study's floating copy shared its charge.** In the first version of the study bench (`benches/blocks/study/study.spice`), the slice-input precharge and the floating copy's bitline hold were released together 0.5 ns before SAE, so each input, precharged to VDD, shared its charge with a bitline that no source held any more. The inputs then carried about a third of the applied difference, and the first slice's floating offsets came out at 21 mV a code at tt against 3.6 mV held (`bash scripts/run_block.sh benches/blocks/study/slice_first.sp tt`, schematic). The input precharge now ends 3.5 ns before the bitlines are let go, so the inputs settle to the bitlines first, and a flip found at a window's edge is searched again in a window four times as wide.
+
 **The decision moved with Newton's tolerance.** At the default relative tolerance of 1e-3, the offsets of one sample moved by up to 2 mV against a run at 1e-4, because the tolerance on nodes near 1.2 V is about a millivolt. At 1e-4 they agree with 3e-5 and with a 0.1 ns step to 0.12 mV, so every strobe session runs at 1e-4.
 
 **A tolerance changed at a pause is not applied.** Tightening the tolerance only around each decision, with ngspice's `option` command while the transient was paused, gave the offsets of a run at 1e-3 throughout. The whole session runs at 1e-4.
@@ -194,3 +196,17 @@ The resized slice gives an offset sigma of 4.43 mV for slice 0 over the 30 sampl
 ## Trim codes over corners
 
 **A code found at typical misses the trimmed offset at ff.** Applied at ss and ff with the same mismatch draw, the codes that `trim_ctrl` found at tt give at most 2.51 mV at ss and 5.22 mV at ff (`make drift`'s script on the build of the CI run of commit 896dd09, schematic), where 3 mV is the row. The codes are small (-2 to +3) and the worst slices sit at code 0 or -1, so the cause is the untrimmed offset moving with process, supply and temperature, not the step. The fix is in the use: the datasheet has the part run `trim_ctrl` at its operating condition, at power-up, where the codes found at the corner itself meet the row.
+
+## Slice study
+
+These come from trial runs of the study decks (`benches/blocks/study`) at tt on the schematic while the candidates were sized. Their logs were not kept.
+
+**A source-switched unit on its own input ran the trim backwards.** With the inputs floating after SAE, a unit whose channel forms draws its charge from its input and pulls it down, and that moved the input by more than the unit's current moved the flip. Each unit is now a device on each input, both draining into the unit's side, so the pull is common to both inputs.
+
+**One multi-finger device a weight.** A weight drawn as one device with as many fingers as units gave a unit current that grew with the finger count (2.9 mV from code 15 to 16 in the source-switched slice). Every unit is its own device.
+
+**Steered units on the main tail.** Units of 0.15 um on the pair's tail took about 2 % of the pair's current each, and the units of both sides acted as a second pair whose gain fell with the code. The steered units now take their current from trim tails of their own.
+
+**A steered drain node moved the offset the wrong way.** A steered unit takes its drain junction and its switch's channel across with its current, which moved the offset about five times as far as the current did, and the other way. Balance nodes that copy a unit's drain node and cross the other way keep dp and dn equally loaded at every code.
+
+**Bouncing steering gates.** With 0.3 um drivers, the steering gates of weight 16 bounced under dp and dn, which swing rail to rail in every strobe, and moved that weight's step by about a fifth. The drivers now scale with the weight.

@@ -39,3 +39,43 @@ The input pair is drawn A B A B over B A B A, a common centroid whose mirror ima
 The model's sensed capacitance is measured at codes -31, 0 and +31 for each side from the slew of the sensed node with the read current of the cell, and the model takes each code between them on a straight line, because the input load still moves with the code (86 to 191 fF on the drawn core in `signoff run signoff/sense_core.toml`, and 81 to 134 fF at tt on the schematic in the model bench of the CI run of commit bb2f739). The model's replica delay is the timing block's wordline to SAE, so its split is the read current over the sensed capacitance times that delay.
 
 The planted replica-count fault is caught by a row of the project's own, model_split_code0, the model's split at code 0 (60 to 180 mV, the bitline split's window), and not by bitline_split. signoff accepts a fault only where its row passes without it, and bitline_split misses at ff at codes +31 and -31, so the fault was refused there and its three reruns of the read (about 37 CPU-minutes) bought nothing. The model's split moves with the fault through the replica delay, which the model bench measures on the patched timing block. The catch by bitline_split waits until that row is met at every corner.
+
+## Sense slice, second design: trims compared
+
+The second slice is chosen by a study on one slice behind the column mux at tt, ss and ff, on the schematic. Each candidate is a file in `benches/blocks/study` with its slice, a one-slice wrapper and a four-slice `sense_core`, and a deck `slice_NAME.sp` that includes it and the common bench `study.spice`. `make blocks` runs them with the other block decks, and `make sigma SIGMA_CANDIDATE=benches/blocks/study/NAME.spice` runs the untrimmed offset of a candidate's four-slice core over 30 fixed-seed samples (`scripts/slice_sigma.py`, 120 values).
+
+The bench strobes two copies of the slice at 100 MHz in one transient. The held copy's bitlines stay on their sources through the strobe, as the array precharge holds them in trim mode; the floating copy's bitlines are let go 0.5 ns before SAE, as in a read. For codes 0, +-1, +-7, +-8, +-15, +-16, +-30 and +-31 it finds each copy's flip by bisection, and it prints the step at zero and at each major carry, the range a side, each input's load in reset at those codes (10 MHz small signal), the time from SAE to the latch outputs apart by half the supply with 2 mV beyond the flip, the common dip of the inputs in the first 0.3 ns after SAE (the kick), and the charge of a strobe on the slice's supply and on its SAE buffer (40 fF of SAE wire included) as a switched capacitance. The CPU time a strobe is ngspice's transient time over the strobes of the run, for both copies and the two load copies together.
+
+| Candidate | Corner | Step floating (mV) | Step held (mV) | Range a side (mV) | Input load (fF), spread over the code | SAE to decision, 2 mV (ns) | Kick (mV) | Switched, slice and SAE (fF) | CPU a strobe (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| First slice, gate-switched | tt | 1.77 to 2.47 | 1.75 to 2.50 | 70.0 | 41 to 113, 173 % | 0.74 | 326 | 333 and 82 | 13.5 |
+| First slice, gate-switched | ss | 1.14 to 1.63 | 1.14 to 1.61 | 44.2 | 42 to 113, 170 % | 0.97 | 234 | 282 and 80 | 13.3 |
+| First slice, gate-switched | ff | 2.69 to 3.55 | 2.62 to 3.46 | 102.9 | 41 to 113, 175 % | 0.68 | 386 | 422 and 85 | 13.1 |
+| Source-switched units | tt | 1.70 to 2.12 | 1.66 to 2.14 | 58.5 | 27.6, 0.01 % | 0.26 | 669 | 134 and 81 | 11.5 |
+| Source-switched units | ss | 0.82 to 1.16 | 1.04 to 1.13 | 31.9 | 27.3, 0.07 % | 0.60 | 528 | 120 and 79 | 11.9 |
+| Drain-steered units | tt | 1.35 to 9.98 | 1.41 to 9.47 | 87.5 | 15.7, 0.00 % | 0.31 | 552 | 139 and 77 | 6.9 |
+| Drain-steered units | ss | 0.21 to 5.63 | 0.27 to 5.40 | 41.7 | 15.4, 0.00 % | 0.62 | 454 | 126 and 76 | 7.1 |
+
+The figures come from `bash scripts/run_block.sh` runs of 2026-12-26 of each candidate's deck (then in `benches/blocks`, with the same lines) on the candidate files as committed, schematic. The first slice has 304 devices, the source-switched slice 286 and the drain-steered slice 164. A corner missing from the table was not run on the committed file. Earlier versions of the source-switched slice, with a 19.2/0.26 um pair, gave 0.67 to 0.91 mV at ss and 1.32 to 1.51 mV at tt, and 1.87 to 2.29 mV at ff in a run of a version edited after those two, which puts its spread from ss to ff near 3.
+
+The first slice is the baseline. Its floating and held steps agree, their extremes within 0.1 mV, because the inputs settle to the bitlines before either is let go; the 9 mV held against 1.8 mV floating of the failure notes came from an input precharge held on through SAE. Its step follows the overdrive (1.14 mV at ss to 3.55 mV at ff), its input load moves by 173 % over the code, and a slice switches 282 to 422 fF.
+
+The source-switched slice has a 14.4/0.26 um pair and 31 units a side at the pair's length and minimum width. Each unit is a device on each input, both draining into the unit's side and switched together in their common source, so the channel charge that a unit's turn-on draws from the inputs is common to both. A unit on its own input alone moved that input by more than its current moved the flip, and the trim ran backwards. The input load is constant within 0.07 % at every code, the held and floating steps agree within 0.31 mV, the latch (3/0.13 um NMOS, 3/0.13 um PMOS) decides in 0.26 ns at tt and 0.60 ns at ss, and the slice switches 120 to 134 fF, about 40 % of the first slice. The step is in its window at tt but falls to 0.82 to 1.16 mV at ss, so the range at ss is 31.9 mV a side.
+
+The drain-steered slice keeps the 9.6/0.26 um pair and steers units that always conduct, from trim tails of their own, between dp and dn, with balance nodes that keep dp and dn equally loaded at every code. Its input load does not move with the code, and it is the cheapest to simulate (7 CPU-seconds a strobe against 13), but in this first cut the weights are far from binary (the step from 15 to 16 is 10 mV at tt) and the step falls to 0.21 mV at one carry at ss.
+
+A slice with a tail biased to hold the pair's current density was not brought to a deck in this study, so the plan's remedy for the step's spread over the corners has no figures yet.
+
+Against the budgets of the plan, no candidate meets every one:
+
+| Budget | First slice | Source-switched | Drain-steered |
+|---|---|---|---|
+| Step 1.5 to 2.2 mV, every corner | misses by 0.36 at ss and 1.35 at ff | met at tt; 0.34 to 0.68 short at ss | misses at tt and ss by up to 7.8 |
+| Range at least 45 mV a side | 0.8 short at ss | 13.1 short at ss | 3.3 short at ss |
+| Input load within 5 % | 170 to 175 % | 0.07 % | 0.00 % |
+| SAE to decision at most 0.5 ns at ss | 0.97 | 0.60 | 0.62 |
+| Switched capacitance of a slice (power) | 282 to 422 fF | 120 to 134 fF | 126 to 139 fF |
+
+The choice is the source-switched slice. Against the specification's rows it has the most margin: of the corners run on it, its step misses the row's 1.3 mV only at ss (by 0.14 to 0.48 mV), where the first slice misses the row's 2.5 mV at ff by up to 1.05 mV, and the drain-steered cut misses at tt and at ss. It makes the input load constant, which the split at codes +-31 and the replica's copy of an input need, its held and floating steps agree, which is what a trim strobe must have to find a read's offset, and four slices switch about 0.11 mW less than the first slice at 100 MHz and 1.2 V, which brings the whole read's 0.299 mW near 0.19 mW. Its step still follows the overdrive: at ss it is about 0.55 of its value at tt, where the first slice's is about 0.66; the biased tail of the plan is the change that is to hold it, and it has to be studied on this slice before the slice goes into the macro. A bias block would bring its own rows (start-up from an idle supply ramp at every corner, and its current over 1.08 to 1.32 V).
+
+Not done in this study, and open: the biased tail; the source-switched slice at ff on the committed file and the drain-steered slice at ff; the latch sizes for the chosen trim (only the 3/0.13 um latch above was run); the untrimmed offset sigma over 120 values of the chosen slice's core; and the kick, which at 528 to 669 mV on the 14.4 um pair is twice the first slice's and takes the inputs near 0.53 V at tt.
