@@ -46,7 +46,7 @@ The macro's rows come from transistor-level simulation of the schematic netlists
 | Trim controller through the sg13g2_stdcell OpenROAD flow at 100 MHz: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Setup slack at the slow and fast corners with a 5% derate | at least 0 | 0.2898 | ns | tt | 0.2898 | 0.2898 | met |
 | Hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1573 | ns | tt | 0.1573 | 0.1573 | met |
-| Untrimmed offset sigma over the mismatch run, extracted | at most 6 | 3.442 | mV | tt, sigma of 30 samples | 3.442 | 3.442 | met on the schematic (stretch) |
+| Untrimmed offset sigma over the mismatch run, extracted | at most 6 |  | mV |  |  |  | not measured (stretch) |
 | Access time at the slow corner | at most 2.5 | 2.6544 | ns | ss | 2.4441 | 2.6544 | missed on the schematic (stretch) |
 | Each row's number written to column address 0 and read back: bit errors, whole macro on transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Trim strobes of the macro at codes +31 and -31 with CE low and WE high: strobes whose Q is wrong or whose wordline rises | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -55,6 +55,8 @@ The macro's rows come from transistor-level simulation of the schematic netlists
 | Offset after a decided 1 less the offset after a decided 0, at code 0 with 100 MHz strobes, in trim steps | at most 0.3 | 0.0176 |  | ff | 0.0002 | 0.0176 | met on the schematic |
 | The model's bitline split at sense-enable at code 0, from the read current, sensed capacitance and replica delay that the block benches give at the corner | at least 60, at most 180 | 135.72 | mV | ff | 108.5 | 135.72 | met on the schematic |
 | Six strobes of the mux and sense core at codes 0, +31 and -31 with 5 mV across the bitlines: wrong decisions of any slice | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+
+The offset bench now prints each of the four slices' offsets as offset_mv, and signoff takes a statistic over one value a sample, so the stretch row offset_sigma is not measured (tool: signoff's note in the CI run of commit a796dba). Over the 120 values of that run's 30 offset samples at tt, schematic, the sigma is 3.85 mV (n - 1 in the divisor, read from the run's command logs with the `sigma` of `scripts/slice_sigma.py`); slice 0 alone gave 3.44 mV in the run of commit bb2f739.
 
 The drawn core's own rows (`signoff/sense_core.toml`) come from the same CI run, on the drawn core of this release, whose trim array stands with its switches about the pair (`doc/plan_changes.md`, Drawn sense core). Its DRC, LVS and extraction pass, input_load runs on the extracted core, the two layout rows are measured on its drawing by `scripts/layout_rules.py`, and trim_range is measured on the extracted core with the colmux as a schematic, because the colmux has no layout, which signoff reports as met on the schematic; it stays listed in `signoff/pending`.
 
