@@ -282,9 +282,10 @@ schematic simulation.
        offset_sigma judges 30 values of slice 0 only (3.45 mV, where all four slices pool to 4.6 mV on
        another seed).
      - Serious
-     - The offset bench prints every slice's offset as offset_mv, so offset_sigma takes its sigma over 120
-       values, and the offset histogram reads four values a sample.
-     - ``offset_sigma`` (30 samples of four slices at tt); ``tests/test_plots.py``
+     - The offset bench prints every slice's offset as offset_mv, and the offset histogram reads four values
+       a sample. signoff takes a statistic over one value a sample, so offset_sigma is not measured (tool);
+       over the 120 values of the CI run of commit a796dba the sigma is 3.85 mV, read from its logs.
+     - Open: a stand-in check for ``offset_sigma`` in CI; ``tests/test_plots.py``
    * - M1
      - fault_replica_count was refused, because signoff takes a fault only where its row passes without
        it, and bitline_split misses at ff; its three reruns of the read cost about 37 CPU-minutes.
