@@ -21,7 +21,7 @@ all: generated rtl layout
 setup:
 	@if [ "$$(id -u)" = 0 ] && command -v apt-get >/dev/null; then \
 	  DEBIAN_FRONTEND=noninteractive apt-get update -qq && \
-	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch rsync git >/dev/null; \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch rsync git util-linux >/dev/null; \
 	fi
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
@@ -73,7 +73,10 @@ signoff: all
 	done; \
 	exit $$status
 
+# signoff judges a statistic over one value a sample; the offset bench prints four, one a slice,
+# so the sigma over all of them is taken here from the run's logs
 test: setup check-generated unit signoff
+	$(PYTHON) scripts/offset_sigma.py build/signoff/arksense
 
 # one bench at one corner while designing
 read: setup all

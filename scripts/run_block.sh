@@ -42,6 +42,15 @@ mkdir -p "$out"
 copy=$out/$name.sp
 log=$out/$name.log
 
+# refuse a second run of the same deck and corner
+# Both would write one log, and the second's truncation leaves the first's late output in it.
+command -v flock >/dev/null || { echo "run_block: flock not found" >&2; exit 2; }
+exec 9>"$out/$name.lock"
+if ! flock -n 9; then
+    echo "run_block: $name is already running, log in $log" >&2
+    exit 1
+fi
+
 # rewrite corner lines
 # The copy sits two folders below the root, as the decks do, so their relative includes still resolve.
 # A deck that signoff also runs has no .temp line of its own (signoff sets the temperature), so

@@ -1,5 +1,6 @@
 """The block deck runner on decks with known outcomes."""
 
+import fcntl
 import os
 import re
 import subprocess
@@ -88,3 +89,16 @@ def test_a_deck_with_two_temperatures_fails(tmp_path):
     deck.write_text((CASES / "block_rc.sp").read_text().replace(".temp 27", ".temp 27\n.temp 50"))
     assert ".temp 50" in deck.read_text()
     assert run_block(deck, "tt").returncode != 0
+
+
+
+def test_second_run_of_the_same_deck_and_corner_is_refused():
+    out = ROOT / "build" / "blocks"
+    out.mkdir(parents=True, exist_ok=True)
+    with open(out / "block_rc_tt.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = run_block(CASES / "block_rc.sp", "tt")
+        fcntl.flock(lock, fcntl.LOCK_UN)
+    assert done.returncode != 0
+    assert "already running" in done.stderr
+    assert run_block(CASES / "block_rc.sp", "tt").returncode == 0

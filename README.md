@@ -56,7 +56,7 @@ The macro's rows come from transistor-level simulation of the schematic netlists
 | The model's bitline split at sense-enable at code 0, from the read current, sensed capacitance and replica delay that the block benches give at the corner | at least 60, at most 180 | 135.72 | mV | ff | 108.5 | 135.72 | met on the schematic |
 | Six strobes of the mux and sense core at codes 0, +31 and -31 with 5 mV across the bitlines: wrong decisions of any slice | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-The offset bench now prints each of the four slices' offsets as offset_mv, and signoff takes a statistic over one value a sample, so the stretch row offset_sigma is not measured (tool: signoff's note in the CI run of commit a796dba). Over the 120 values of that run's 30 offset samples at tt, schematic, the sigma is 3.85 mV (n - 1 in the divisor, read from the run's command logs with the `sigma` of `scripts/slice_sigma.py`); slice 0 alone gave 3.44 mV in the run of commit bb2f739.
+The offset bench now prints each of the four slices' offsets as offset_mv, and signoff takes a statistic over one value a sample, so the stretch row offset_sigma is not measured (tool: signoff's note in the CI run of commit a796dba, and a `tool:` row in `signoff/pending`). `scripts/offset_sigma.py` stands in: `make test` runs it after signoff, and it takes the sigma over all 120 values of the run's offset logs (30 samples of four slices at tt, n - 1 in the divisor) against the row's 6 mV, failing if a sample's log is missing or prints other than four values. Over the logs of the CI run of commit a796dba, schematic, it gives 3.84 mV; slice 0 alone gave 3.44 mV in the run of commit bb2f739.
 
 The drawn core's own rows (`signoff/sense_core.toml`) come from the same CI run, on the drawn core of this release, whose trim array stands with its switches about the pair (`doc/plan_changes.md`, Drawn sense core). Its DRC, LVS and extraction pass, input_load runs on the extracted core, the two layout rows are measured on its drawing by `scripts/layout_rules.py`, and trim_range is measured on the extracted core with the colmux as a schematic, because the colmux has no layout, which signoff reports as met on the schematic; it stays listed in `signoff/pending`.
 
@@ -89,7 +89,7 @@ Two commands do all set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make read` | Installs the packages, builds everything and runs one read bench at typical, printing access time and split |
-| `make test` | Installs the packages, builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` |
+| `make test` | Installs the packages, builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/`, then the offset sigma over every slice from the run's logs |
 
 `make read CORNER=ss` runs the read at another corner of the lock, and `make bench BENCH=pattern CORNER=tt` any bench. `make blocks` runs the block decks in `benches/blocks` and the slice study's decks in `benches/blocks/study` at tt, ss and ff, with logs in `build/blocks`, and `make sigma SIGMA_CANDIDATE=benches/blocks/study/NAME.spice` the untrimmed offset of a study candidate's four slices over 30 mismatch samples at tt (`build/slice_sigma`). `make crossings` runs the block decks (not the study's) at the crossings of the supply and temperature ranges and writes `doc/crossings.md`. `make layout` draws the sense core into `build/gds/sense_core.gds` and its picture `doc/sense_core_layout.png`. `make controller` runs the controller's cocotb testbench and reset test, `make flow` takes the controller through the OpenROAD flow into `build/flow`, and `make pins` finds the setup and hold of the input pins on the control block at tt, ss and ff (`build/pins`). `make plots` draws the datasheet's plots from the build folder of a whole run, and `make drift` applies the codes found at tt at ss and ff.
 
