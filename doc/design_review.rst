@@ -9,7 +9,8 @@ review of the changes made to the plan in the first cut. F1 to F11 came from a r
 as built (its netlists, logs, pending list and a repeat of its CI run), F7 to F11 of them from one more
 reader of the plan's changes for it, and F12 to F17 from a review of the drawn core and the trial runs of
 the macro on it. M1 is a finding of the model's bench. L1 to L6 came from one more reader, who had only the specification,
-the plan and the plan's changes for the redrawn sense core (the plan's changes, Drawn sense core). The figures in the failing cases were worked
+the plan and the plan's changes for the redrawn sense core (the plan's changes, Drawn sense core), and S1 to S10 from one more reader, who had only the
+specification, the plan and the slice study with its choice (the plan's changes, Sense slice, second design: trims compared). The figures in the failing cases were worked
 by hand from the plan's own numbers, except where a case names a bench, whose figure is from a
 schematic simulation.
 
@@ -241,8 +242,9 @@ schematic simulation.
      - Not fixed yet: the second design of the slice measures the trimmed offset in read conditions and
        holds the flip points of trim strobes and reads at code 0 within 0.3 mV by a row of the project's
        own. Until then the trimmed offset is measured in the strobe deck. In the slice study (changes to
-       the plan, "Sense slice, second design: trims compared"), the source-switched slice chosen there has
-       held and floating steps within 0.31 mV of each other at tt and ss.
+       the plan, "Sense slice, second design: trims compared"), the held and floating flips of the chosen
+       slice part with the code, by up to 0.45 mV at code +31 at tt, 0.23 mV at ss and 0.28 mV at ff
+       (``slice_source_biased_wide.sp``, schematic), so its trim strobe's hold must end at SAE.
      - ``offset_trimmed`` (strobe deck, pending with ``trim_step``)
    * - F13
      - SAE's driver (1.5/3.0 um) drives about 110 fF of gates and 144 fF of drawn wiring, so SAE rises in
@@ -255,10 +257,12 @@ schematic simulation.
      - The 16/0.5 um latch switches about 1.5 pF a read, read power is 0.299 mW against 0.3 mW on the
        schematic and 0.395 mW on the drawn core, and a slice decides 0.54 to 1.06 ns after SAE.
      - Serious
-     - Not fixed yet: in the slice study the chosen source-switched slice, with a 3/0.13 um latch, decides
-       in 0.26 ns at tt and 0.60 ns at ss with 2 mV and switches 120 to 134 fF a strobe against 282 to
-       422 fF for the first slice; the sweep of latch sizes and the sigma over 120 values of that slice
-       are still open.
+     - Not fixed yet in the macro. The slice study swept the latch on the source-switched trim: the
+       3/0.13 um latch gave an untrimmed sigma of 6.12 mV over 120 values at tt and the 6/0.26 um latch
+       4.10 mV on a tail switch and 3.70 mV on the chosen threshold-referenced tail, which decides in
+       0.68 ns at ss with 2 mV (the plan's 0.5 ns is missed by every size). The chosen slice switches
+       about 150 fF a strobe at tt against 333 fF for the first slice (``slice_source_biased_wide.sp`` and
+       ``scripts/slice_sigma.py``, schematic). The slice goes into the macro with part 2 of the second design.
      - ``read_power``; ``offset_sigma``; ``corner_crossings`` in the pending list
    * - F15
      - The replica's XRM1 (10/0.26 um NMOS, about 49 fF) copies neither the size nor the bias of the sensed
@@ -283,9 +287,11 @@ schematic simulation.
        another seed).
      - Serious
      - The offset bench prints every slice's offset as offset_mv, and the offset histogram reads four values
-       a sample. signoff takes a statistic over one value a sample, so offset_sigma is not measured (tool);
-       over the 120 values of the CI run of commit a796dba the sigma is 3.85 mV, read from its logs.
-     - Open: a stand-in check for ``offset_sigma`` in CI; ``tests/test_plots.py``
+       a sample. signoff takes a statistic over one value a sample, so offset_sigma is not measured (a
+       ``tool:`` row in signoff/pending); ``scripts/offset_sigma.py`` stands in after signoff in ``make test``
+       and takes the sigma over all 120 values of the run's logs: 3.84 mV over the logs of the CI run of
+       commit a796dba, schematic.
+     - ``scripts/offset_sigma.py`` in every CI run; ``tests/test_offset_sigma.py``; ``tests/test_plots.py``
    * - M1
      - fault_replica_count was refused, because signoff takes a fault only where its row passes without
        it, and bitline_split misses at ff; its three reruns of the read cost about 37 CPU-minutes.
@@ -347,3 +353,76 @@ schematic simulation.
      - The redrawn core adds two device lines a slice, the equalizers' mirrored halves; the trim halves
        were one device a finger before.
      - ``cpu_budget``, pending
+   * - S1
+     - The step of a source-switched slice at ff is near 3 mV, so the residual after trim (up to one step,
+       plus memory and the difference between a trim strobe and a read) passes the 3 mV of offset_trimmed.
+     - Serious
+     - Not fixed: no candidate of the study holds the step over the corners, and offset_trimmed stays in the
+       pending list with trim_step. The study lists both as open for the slice in the macro.
+     - ``offset_trimmed``, ``trim_step`` (pending)
+   * - S2
+     - The step's spread from ss to ff, not its value at one corner, decides whether any sizing of a trim
+       meets the step window and the range together: the specification's window allows a ratio of 1.92
+       and the plan's 1.47, and a source-switched slice's is 3.2 to 3.8, so resizing its units trades the
+       ss range against the ff step.
+     - Serious
+     - Not fixed: the study's choice compares the candidates by this spread and takes the least among those
+       with a constant input load (3.2, on the threshold-referenced tail). The trim tails of the biased-tail
+       slice held the step near code 0 (1.53 to 1.82 mV) but not at high codes.
+     - ``trim_step`` and ``trim_range`` (pending); the study decks at tt, ss and ff
+   * - S3
+     - A unit of minimum size (0.15/0.26 um) has a threshold sigma of about 20 mV, about 0.29 mV at the
+       input for a unit's two devices, so the carry from 15 to 16, which switches 31 units, has a sigma
+       of about 1.6 mV against a step of about 1.1 mV at ss and can be non-monotonic in a quarter of the
+       slices.
+     - Serious
+     - Not fixed: the study's steps were run without mismatch. The slice in the macro must be sized for
+       the carries (larger units) and its trim steps measured over the fixed-seed samples.
+     - Open: ``trim_step`` over the mismatch samples with the slice in the macro
+   * - S4
+     - A difference between held and floating steps grows with the code and adds to the residual that a
+       read sees after a trim strobe.
+     - Moderate
+     - Confirmed by the study: on the chosen slice the held and floating flips part by up to 0.45 mV at
+       code +31 at tt (0.23 mV at ss and 0.28 mV at ff), beyond the plan's 0.3 mV. Not fixed yet: the hold
+       of a trim strobe must end at SAE as a read's does, with the slice in the macro.
+     - The study deck of the chosen slice (``slice_source_biased_wide.sp``) at tt, ss and ff
+   * - S5
+     - The source of an off trim unit floats, so it can carry the last decision into the next strobe.
+     - Moderate
+     - Not measured yet: the offset after a decided 1 and a decided 0 at 100 MHz is a row for the slice in
+       the macro, at codes 0 and +-31.
+     - Open: ``slice_memory`` with the slice in the macro
+   * - S6
+     - A ratio trim's step follows the corner while the offset it cancels does not, so a code found at tt
+       leaves several millivolts at ss or ff.
+     - Moderate
+     - None needed in operation: trim mode finds the codes at the conditions of use. ``make drift`` prints
+       the residual of the codes found at tt applied at ss and ff.
+     - ``make drift`` after a whole run
+   * - S7
+     - The second slice saves little simulation time: 1,035 to 1,134 Newton iterations a strobe against
+       1,123 to 1,172 for the first slice, with 286 devices and a bias cell of 11 against 304.
+     - Moderate
+     - The study says so, and the CPU budget rests on the other levers of the plan.
+     - ``cpu_budget`` (pending)
+   * - S8
+     - The chosen slice decides in 0.68 ns at ss with 2 mV, above the plan's 0.5 ns and the access table's
+       0.35 ns.
+     - Minor
+     - Access at ss still has margin (2.45 to 2.65 ns on the schematic core against 3.5 ns); the read bench
+       takes the decision time at the far slice with the slice in the macro.
+     - ``access_time``; ``corner_crossings`` (pending)
+   * - S9
+     - Four slices of about 150 fF and 81 fF of SAE each, with the bias cell, take about 0.15 mW at tt,
+       above the plan's 50 uW line for the sense amplifiers.
+     - Minor
+     - The whole read is estimated near 0.21 mW at tt (the first cut's 0.299 mW with the first slice's
+       share of the study's switched charge replaced), within the plan's 0.25 mW; the read's power table of
+       switched capacitance comes with the slice in the macro.
+     - ``read_power`` with the slice in the macro
+   * - S10
+     - At codes +-31 the 9.3 um of units on one side add drain noise with no gain, about 15 % more noise.
+     - Minor
+     - Not measured yet: the noise bench runs at codes 0 and +-31 with the slice in the macro.
+     - Open: ``sense_noise`` at codes 0 and +-31

@@ -3,27 +3,27 @@
 .subckt steered_slice SO INP INN SAE T0 T1 T2 T3 T4 TS VDD VSS
 
 * input pair and tails
-XN0 dp INP tail VSS sg13_lv_nmos w=9.6u l=0.26u ng=8 $ 0.26u keeps the 2 nm length error near 1%
-XN1 dn INN tail VSS sg13_lv_nmos w=9.6u l=0.26u ng=8
+XN0 dp INP tail VSS sg13_lv_nmos w=12.8u l=0.26u ng=8 $ 0.26u keeps the 2 nm length error near 1%
+XN1 dn INN tail VSS sg13_lv_nmos w=12.8u l=0.26u ng=8
 XN2 tail SAE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 * Each side's units take their current from a tail of their own, so the steered share is fixed
-* whatever the input difference. On the main tail a 0.15u unit took 2% of the pair's current,
+* whatever the input difference. On the main tail a 0.15u unit took 2% of a 9.6u pair's current,
 * and the units of both sides, sharing one tail, acted as a second pair whose gain fell with the code.
-XN3 trimp SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XN4 trimn SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XN3 trimp SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XN4 trimn SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * latch
-XN5 outn outp dp VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XN6 outp outn dn VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XP0 outn outp VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XP1 outp outn VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XN5 outn outp dp VSS sg13_lv_nmos w=3u l=0.26u ng=3 $ 0.26u halves the 2 nm length error; at 2/0.13u this latch set most of the offset sigma
+XN6 outp outn dn VSS sg13_lv_nmos w=3u l=0.26u ng=3
+XP0 outn outp VDD VDD sg13_lv_pmos w=1.5u l=0.26u ng=1 $ 0.26u for the same reason
+XP1 outp outn VDD VDD sg13_lv_pmos w=1.5u l=0.26u ng=1
 
 * reset
 XP2 outn SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XP3 outp SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XP4 dp SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XP5 dn SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-* Both tails are reset too, or they charge through the pair and the units to a level that
+* The tails are reset too, or they charge through the pair and the units to a level that
 * depends on how long ago the last strobe was.
 XP6 tail SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XP7 trimp SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -42,8 +42,8 @@ XP14 clri outp VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XN8 clri outp VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 
 * set = outp high and outn low, clr the reverse
-* Both outputs dip together before the latch regenerates, so each NOR waits for its own
-* output to fall as well as for the other buffer to rise.
+* Both outputs dip together before the latch regenerates, which took two plain inverters high
+* at once and pulsed SO.
 XP15 nset outn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XP16 set clri nset VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XN9 set outn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -72,160 +72,182 @@ XP24 tsb TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XN18 tsb TS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * weight 1 select
-* psteer is low while the INP unit drains to dn, nsteer while the INN unit drains to dp, and
-* pkeep and nkeep are their inverses.
-XP25 psteer0 T0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP26 psteer0 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN19 psteer0 T0 pstack0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* pcode and ncode are low while the weight is steered, on the INP and the INN side. The
+* switch gates are driven by inverters sized with the weight, because dp and dn swing rail to
+* rail under them every strobe: with 0.3u drivers the weight-16 gates bounced far enough to
+* move that weight's step by a fifth.
+XP25 pcode0 T0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP26 pcode0 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN19 pcode0 T0 pstack0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XN20 pstack0 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP27 pkeep0 psteer0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN21 pkeep0 psteer0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XP28 nsteer0 T0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP29 nsteer0 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN22 nsteer0 T0 nstack0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN23 nstack0 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP30 nkeep0 nsteer0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN24 nkeep0 nsteer0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP27 pkeep0 pcode0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN21 pkeep0 pcode0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP28 psteer0 pkeep0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN22 psteer0 pkeep0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP29 ncode0 T0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP30 ncode0 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN23 ncode0 T0 nstack0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN24 nstack0 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP31 nkeep0 ncode0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN25 nkeep0 ncode0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP32 nsteer0 nkeep0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN26 nsteer0 nkeep0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * weight 1 units and their switches
-XN25 unitp0 INP trimp VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 $ 0.15u fingers at the pair's length, so a unit tracks the pair's fingers
-XN26 unitn0 INN trimn VSS sg13_lv_nmos w=0.15u l=0.26u ng=1
-XP31 dp pkeep0 unitp0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ one 0.15u finger a unit, so every unit sees the same drop
-XP32 dn psteer0 unitp0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XP33 dn nkeep0 unitn0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XP34 dp nsteer0 unitn0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XN27 unitp0 INP trimp VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 $ minimum finger at the pair's length; the units' own tail, not their width, sets their share
+XN28 unitn0 INN trimn VSS sg13_lv_nmos w=0.15u l=0.26u ng=1
+XP33 dp pkeep0 unitp0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ one 0.15u finger a unit, so every unit sees the same drop
+XP34 dn psteer0 unitp0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XP35 dn nkeep0 unitn0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XP36 dp nsteer0 unitn0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * weight 1 balance nodes
 * A steered drain node takes its junctions and its switch's channel across with the current,
 * which moved the offset about five times as far as the current did and the other way. Each
 * balance node copies a unit's drain node and crosses the other way, so dp and dn carry the
 * same capacitance at every code.
-XN27 balancep0 VSS VSS VSS sg13_lv_nmos w=0.15u l=0.26u ng=1
-XN28 balancen0 VSS VSS VSS sg13_lv_nmos w=0.15u l=0.26u ng=1
-XP35 dp nkeep0 balancep0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XP36 dn nsteer0 balancep0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XP37 dn pkeep0 balancen0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XP38 dp psteer0 balancen0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XN29 balancep0 VSS VSS VSS sg13_lv_nmos w=0.15u l=0.26u ng=1
+XN30 balancen0 VSS VSS VSS sg13_lv_nmos w=0.15u l=0.26u ng=1
+XP37 dp nkeep0 balancep0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XP38 dn nsteer0 balancep0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XP39 dn pkeep0 balancen0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XP40 dp psteer0 balancen0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * weight 2 select
-XP39 psteer1 T1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP40 psteer1 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN29 psteer1 T1 pstack1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN30 pstack1 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP41 pkeep1 psteer1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN31 pkeep1 psteer1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XP42 nsteer1 T1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP43 nsteer1 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN32 nsteer1 T1 nstack1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN33 nstack1 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP44 nkeep1 nsteer1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN34 nkeep1 nsteer1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP41 pcode1 T1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP42 pcode1 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN31 pcode1 T1 pstack1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN32 pstack1 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP43 pkeep1 pcode1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN33 pkeep1 pcode1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP44 psteer1 pkeep1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN34 psteer1 pkeep1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP45 ncode1 T1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP46 ncode1 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN35 ncode1 T1 nstack1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN36 nstack1 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP47 nkeep1 ncode1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN37 nkeep1 ncode1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP48 nsteer1 nkeep1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN38 nsteer1 nkeep1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * weight 2 units and their switches
-XN35 unitp1 INP trimp VSS sg13_lv_nmos w=0.3u l=0.26u ng=2
-XN36 unitn1 INN trimn VSS sg13_lv_nmos w=0.3u l=0.26u ng=2
-XP45 dp pkeep1 unitp1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
-XP46 dn psteer1 unitp1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
-XP47 dn nkeep1 unitn1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
-XP48 dp nsteer1 unitn1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
+XN39 unitp1 INP trimp VSS sg13_lv_nmos w=0.3u l=0.26u ng=2
+XN40 unitn1 INN trimn VSS sg13_lv_nmos w=0.3u l=0.26u ng=2
+XP49 dp pkeep1 unitp1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
+XP50 dn psteer1 unitp1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
+XP51 dn nkeep1 unitn1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
+XP52 dp nsteer1 unitn1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
 
 * weight 2 balance nodes
-XN37 balancep1 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.26u ng=2
-XN38 balancen1 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.26u ng=2
-XP49 dp nkeep1 balancep1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
-XP50 dn nsteer1 balancep1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
-XP51 dn pkeep1 balancen1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
-XP52 dp psteer1 balancen1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
+XN41 balancep1 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.26u ng=2
+XN42 balancen1 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.26u ng=2
+XP53 dp nkeep1 balancep1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
+XP54 dn nsteer1 balancep1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
+XP55 dn pkeep1 balancen1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
+XP56 dp psteer1 balancen1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
 
 * weight 4 select
-XP53 psteer2 T2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP54 psteer2 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN39 psteer2 T2 pstack2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN40 pstack2 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP55 pkeep2 psteer2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN41 pkeep2 psteer2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XP56 nsteer2 T2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP57 nsteer2 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN42 nsteer2 T2 nstack2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN43 nstack2 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP58 nkeep2 nsteer2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN44 nkeep2 nsteer2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP57 pcode2 T2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP58 pcode2 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN43 pcode2 T2 pstack2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN44 pstack2 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP59 pkeep2 pcode2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XN45 pkeep2 pcode2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XP60 psteer2 pkeep2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XN46 psteer2 pkeep2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XP61 ncode2 T2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP62 ncode2 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN47 ncode2 T2 nstack2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN48 nstack2 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP63 nkeep2 ncode2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XN49 nkeep2 ncode2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XP64 nsteer2 nkeep2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XN50 nsteer2 nkeep2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * weight 4 units and their switches
-XN45 unitp2 INP trimp VSS sg13_lv_nmos w=0.6u l=0.26u ng=4
-XN46 unitn2 INN trimn VSS sg13_lv_nmos w=0.6u l=0.26u ng=4
-XP59 dp pkeep2 unitp2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
-XP60 dn psteer2 unitp2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
-XP61 dn nkeep2 unitn2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
-XP62 dp nsteer2 unitn2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
+XN51 unitp2 INP trimp VSS sg13_lv_nmos w=0.6u l=0.26u ng=4
+XN52 unitn2 INN trimn VSS sg13_lv_nmos w=0.6u l=0.26u ng=4
+XP65 dp pkeep2 unitp2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
+XP66 dn psteer2 unitp2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
+XP67 dn nkeep2 unitn2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
+XP68 dp nsteer2 unitn2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
 
 * weight 4 balance nodes
-XN47 balancep2 VSS VSS VSS sg13_lv_nmos w=0.6u l=0.26u ng=4
-XN48 balancen2 VSS VSS VSS sg13_lv_nmos w=0.6u l=0.26u ng=4
-XP63 dp nkeep2 balancep2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
-XP64 dn nsteer2 balancep2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
-XP65 dn pkeep2 balancen2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
-XP66 dp psteer2 balancen2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
+XN53 balancep2 VSS VSS VSS sg13_lv_nmos w=0.6u l=0.26u ng=4
+XN54 balancen2 VSS VSS VSS sg13_lv_nmos w=0.6u l=0.26u ng=4
+XP69 dp nkeep2 balancep2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
+XP70 dn nsteer2 balancep2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
+XP71 dn pkeep2 balancen2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
+XP72 dp psteer2 balancen2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
 
 * weight 8 select
-XP67 psteer3 T3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP68 psteer3 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN49 psteer3 T3 pstack3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN50 pstack3 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP69 pkeep3 psteer3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN51 pkeep3 psteer3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XP70 nsteer3 T3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP71 nsteer3 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN52 nsteer3 T3 nstack3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN53 nstack3 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP72 nkeep3 nsteer3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN54 nkeep3 nsteer3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP73 pcode3 T3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP74 pcode3 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN55 pcode3 T3 pstack3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN56 pstack3 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP75 pkeep3 pcode3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN57 pkeep3 pcode3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XP76 psteer3 pkeep3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN58 psteer3 pkeep3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XP77 ncode3 T3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP78 ncode3 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN59 ncode3 T3 nstack3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN60 nstack3 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP79 nkeep3 ncode3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN61 nkeep3 ncode3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XP80 nsteer3 nkeep3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XN62 nsteer3 nkeep3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 
 * weight 8 units and their switches
-XN55 unitp3 INP trimp VSS sg13_lv_nmos w=1.2u l=0.26u ng=8
-XN56 unitn3 INN trimn VSS sg13_lv_nmos w=1.2u l=0.26u ng=8
-XP73 dp pkeep3 unitp3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
-XP74 dn psteer3 unitp3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
-XP75 dn nkeep3 unitn3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
-XP76 dp nsteer3 unitn3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
+XN63 unitp3 INP trimp VSS sg13_lv_nmos w=1.2u l=0.26u ng=8
+XN64 unitn3 INN trimn VSS sg13_lv_nmos w=1.2u l=0.26u ng=8
+XP81 dp pkeep3 unitp3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
+XP82 dn psteer3 unitp3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
+XP83 dn nkeep3 unitn3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
+XP84 dp nsteer3 unitn3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
 
 * weight 8 balance nodes
-XN57 balancep3 VSS VSS VSS sg13_lv_nmos w=1.2u l=0.26u ng=8
-XN58 balancen3 VSS VSS VSS sg13_lv_nmos w=1.2u l=0.26u ng=8
-XP77 dp nkeep3 balancep3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
-XP78 dn nsteer3 balancep3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
-XP79 dn pkeep3 balancen3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
-XP80 dp psteer3 balancen3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
+XN65 balancep3 VSS VSS VSS sg13_lv_nmos w=1.2u l=0.26u ng=8
+XN66 balancen3 VSS VSS VSS sg13_lv_nmos w=1.2u l=0.26u ng=8
+XP85 dp nkeep3 balancep3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
+XP86 dn nsteer3 balancep3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
+XP87 dn pkeep3 balancen3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
+XP88 dp psteer3 balancen3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
 
 * weight 16 select
-XP81 psteer4 T4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP82 psteer4 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN59 psteer4 T4 pstack4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN60 pstack4 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP83 pkeep4 psteer4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN61 pkeep4 psteer4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XP84 nsteer4 T4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP85 nsteer4 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN62 nsteer4 T4 nstack4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN63 nstack4 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP86 nkeep4 nsteer4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN64 nkeep4 nsteer4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP89 pcode4 T4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP90 pcode4 TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN67 pcode4 T4 pstack4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN68 pstack4 TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP91 pkeep4 pcode4 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
+XN69 pkeep4 pcode4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
+XP92 psteer4 pkeep4 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
+XN70 psteer4 pkeep4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
+XP93 ncode4 T4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP94 ncode4 tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN71 ncode4 T4 nstack4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN72 nstack4 tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP95 nkeep4 ncode4 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
+XN73 nkeep4 ncode4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
+XP96 nsteer4 nkeep4 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
+XN74 nsteer4 nkeep4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
 
 * weight 16 units and their switches
-XN65 unitp4 INP trimp VSS sg13_lv_nmos w=2.4u l=0.26u ng=16
-XN66 unitn4 INN trimn VSS sg13_lv_nmos w=2.4u l=0.26u ng=16
-XP87 dp pkeep4 unitp4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
-XP88 dn psteer4 unitp4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
-XP89 dn nkeep4 unitn4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
-XP90 dp nsteer4 unitn4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
+XN75 unitp4 INP trimp VSS sg13_lv_nmos w=2.4u l=0.26u ng=16
+XN76 unitn4 INN trimn VSS sg13_lv_nmos w=2.4u l=0.26u ng=16
+XP97 dp pkeep4 unitp4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
+XP98 dn psteer4 unitp4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
+XP99 dn nkeep4 unitn4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
+XP100 dp nsteer4 unitn4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
 
 * weight 16 balance nodes
-XN67 balancep4 VSS VSS VSS sg13_lv_nmos w=2.4u l=0.26u ng=16
-XN68 balancen4 VSS VSS VSS sg13_lv_nmos w=2.4u l=0.26u ng=16
-XP91 dp nkeep4 balancep4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
-XP92 dn nsteer4 balancep4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
-XP93 dn pkeep4 balancen4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
-XP94 dp psteer4 balancen4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
+XN77 balancep4 VSS VSS VSS sg13_lv_nmos w=2.4u l=0.26u ng=16
+XN78 balancen4 VSS VSS VSS sg13_lv_nmos w=2.4u l=0.26u ng=16
+XP101 dp nkeep4 balancep4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
+XP102 dn nsteer4 balancep4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
+XP103 dn pkeep4 balancen4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
+XP104 dp psteer4 balancen4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
 .ends
 
 .subckt study_slice SO INP INN SAE T0 T1 T2 T3 T4 TS VDD VSS

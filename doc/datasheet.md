@@ -92,7 +92,7 @@ All figures below come from the CI run of commit bb2f739 recorded in `doc/signof
 | Power in continuous reads at 100 MHz (mW) | schematic | 0.299 | | | at most 0.3 at tt |
 | Trim range on each side (mV) | schematic | 71.6 | 44.1 | 100.0 | at least 40 |
 | Trim step (mV) | schematic | 1.75 to 2.51 | 0.99 to 1.59 | 2.56 to 3.49 | 1.3 to 2.5, missed at every corner |
-| Untrimmed offset sigma, four slices, 30 samples (mV) | schematic | 3.85 | | | stretch, at most 6; from the 120 values of the CI run of commit a796dba, which signoff does not judge (one value a sample) |
+| Untrimmed offset sigma, four slices, 30 samples (mV) | schematic | 3.84 | | | stretch, at most 6; `scripts/offset_sigma.py` over the 120 values of the logs of the CI run of commit a796dba, since signoff judges one value a sample |
 | Offset after trim, codes found at that corner, worse of after a 1 and after a 0 (mV) | schematic | at most 2.12 | at most 1.49 | at most 3.37 | at most 3, missed at ff |
 | Offset after a 1 less offset after a 0, code 0, 100 MHz strobes (steps) | schematic | at most 0.017 | at most 0.014 | at most 0.018 | at most 0.3, a row of the project's own |
 | Noise of the integration phase, estimate from .noise (mV rms) | schematic | 0.217 | | | at most 1 at tt |

@@ -210,3 +210,11 @@ These come from trial runs of the study decks (`benches/blocks/study`) at tt on 
 **A steered drain node moved the offset the wrong way.** A steered unit takes its drain junction and its switch's channel across with its current, which moved the offset about five times as far as the current did, and the other way. Balance nodes that copy a unit's drain node and cross the other way keep dp and dn equally loaded at every code.
 
 **Bouncing steering gates.** With 0.3 um drivers, the steering gates of weight 16 bounced under dp and dn, which swing rail to rail in every strobe, and moved that weight's step by about a fifth. The drivers now scale with the weight.
+
+**The short latch set much of the source-switched slice's offset.** With its latch NMOS at 3/0.13 um, the source-switched slice's untrimmed offset sigma was 6.12 mV over 120 values at tt (`scripts/slice_sigma.py benches/blocks/study/source.spice`, schematic), against the plan's 5 mV and above the stretch row's 6 mV. Trial runs at one seed that cleared the mismatch of every device group but one put the latch NMOS next to the input pair (their logs were not kept). A 3/0.26 um latch NMOS gave 4.89 mV and a 6/0.26 um one 4.10 mV in the same kind of run (3.70 mV on the threshold-referenced tail), so the study's choice takes the 6/0.26 um latch.
+
+**A constant-gm tail spread the source-switched step further.** The source-switched step follows the pair's overdrive. On a tail current source from a constant-gm cell, whose current rises with temperature, the step was 0.64 to 0.86 mV at ss (-20 C) and 2.12 to 2.66 mV at ff (100 C) with 72 fingers, and 0.78 to 1.04 mV against 2.38 to 2.94 mV with 144 (`bash scripts/run_block.sh` of the study deck at ss and ff, schematic), wider than without the current source. A threshold-referenced cell, whose current falls with temperature, took the step down by about a fifth at every corner and narrowed its spread only from 3.8 to 3.2 with the 6/0.26 um latch, so no tail bias tried holds the step.
+
+**The biased-tail slice's weights compress at high codes.** The slice with a constant-gm tail and trim tails of their own from a threshold-referenced cell (`benches/blocks/study/biased.spice`) held the step from code 0 to 1 at 1.53 to 1.82 mV over tt, ss and ff, but the step from 30 to 31 fell to 0.55 mV at ss and the step from 15 to 16 rose to 3.12 mV there, and the positive and negative codes did not agree. The likely cause is the size of the trim current, about a third of the tail's at code 31 at ss, which changes the integration that it is meant to unbalance; it was not confirmed by a run.
+
+**Two runs of one deck shared a log.** `scripts/run_block.sh` names the log after the deck and the corner, so a second run of the study deck at ss and ff truncated the logs that the first runs were still writing, and their tails were mixed. The figures of the first runs that had been read before are kept in the study's table; the rest were lost and the second runs were started again. The runner now takes a lock on the deck and corner and refuses a second run.

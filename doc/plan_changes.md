@@ -42,40 +42,91 @@ The planted replica-count fault is caught by a row of the project's own, model_s
 
 ## Sense slice, second design: trims compared
 
-The second slice is chosen by a study on one slice behind the column mux at tt, ss and ff, on the schematic. Each candidate is a file in `benches/blocks/study` with its slice, a one-slice wrapper and a four-slice `sense_core`, and a deck `slice_NAME.sp` that includes it and the common bench `study.spice`. `make blocks` runs them with the other block decks, and `make sigma SIGMA_CANDIDATE=benches/blocks/study/NAME.spice` runs the untrimmed offset of a candidate's four-slice core over 30 fixed-seed samples (`scripts/slice_sigma.py`, 120 values).
+The second slice is chosen by a study on one slice behind the column mux at tt, ss and ff, on the schematic. Each candidate is a file in `benches/blocks/study` with its slice, a one-slice wrapper and a four-slice `sense_core`, and a deck `slice_NAME.sp` that includes it and the common bench `study.spice`. The source-switched slice is one netlist, `source_slice.spice`, whose latch sizes are parameters and whose tail switch ends on a port, so its latch and tail variants are short wrappers (`source.spice`, `source_long.spice`, `source_wide.spice`, `source_biased.spice`, `source_biased_wide.spice`). The bias cells are in `bias.spice`. `make blocks` runs every deck at tt, ss and ff, and `make sigma SIGMA_CANDIDATE=benches/blocks/study/NAME.spice` runs the untrimmed offset of a candidate's four-slice core over 30 fixed-seed samples at tt (`scripts/slice_sigma.py`, 120 values).
 
-The bench strobes two copies of the slice at 100 MHz in one transient. The held copy's bitlines stay on their sources through the strobe, as the array precharge holds them in trim mode; the floating copy's bitlines are let go 0.5 ns before SAE, as in a read. For codes 0, +-1, +-7, +-8, +-15, +-16, +-30 and +-31 it finds each copy's flip by bisection, and it prints the step at zero and at each major carry, the range a side, each input's load in reset at those codes (10 MHz small signal), the time from SAE to the latch outputs apart by half the supply with 2 mV beyond the flip, the common dip of the inputs in the first 0.3 ns after SAE (the kick), and the charge of a strobe on the slice's supply and on its SAE buffer (40 fF of SAE wire included) as a switched capacitance. The CPU time a strobe is ngspice's transient time over the strobes of the run, for both copies and the two load copies together.
+The bench strobes two copies of the slice at 100 MHz in one transient. The held copy's bitlines stay on their sources through the strobe, as the array precharge holds them in trim mode, and the floating copy's bitlines are let go 0.5 ns before SAE, as in a read. For codes 0, +-1, +-7, +-8, +-15, +-16, +-30 and +-31 it finds each copy's flip by bisection, and it prints the step at zero and at each major carry, the range a side, each input's load in reset at those codes (10 MHz small signal), the time from SAE to the latch outputs apart by half the supply with 2 mV beyond the flip, the common dip of the inputs in the first 0.3 ns after SAE (the kick), and the charge of a strobe on the slice's supply and on its SAE buffer (40 fF of SAE wire included) as a switched capacitance. Where a candidate has a bias block, each copy has its own, and its static current is part of the slice's charge (about 230 fF a strobe for the two-cell block of the biased-tail slice and about 100 fF for the tail cell alone). A strobe's cost is given as ngspice's Newton iterations a strobe, for both copies and the two load copies together, because the transient time that ngspice reports followed the machine's load in these runs.
 
-| Candidate | Corner | Step floating (mV) | Step held (mV) | Range a side (mV) | Input load (fF), spread over the code | SAE to decision, 2 mV (ns) | Kick (mV) | Switched, slice and SAE (fF) | CPU a strobe (s) |
+### Trims
+
+| Candidate | Corner | Step floating (mV) | Step held (mV) | Range a side (mV) | Input load (fF), spread over the code | SAE to decision, 2 mV (ns) | Kick (mV) | Switched, slice and SAE (fF) | Iterations a strobe |
 |---|---|---|---|---|---|---|---|---|---|
-| First slice, gate-switched | tt | 1.77 to 2.47 | 1.75 to 2.50 | 70.0 | 41 to 113, 173 % | 0.74 | 326 | 333 and 82 | 13.5 |
-| First slice, gate-switched | ss | 1.14 to 1.63 | 1.14 to 1.61 | 44.2 | 42 to 113, 170 % | 0.97 | 234 | 282 and 80 | 13.3 |
-| First slice, gate-switched | ff | 2.69 to 3.55 | 2.62 to 3.46 | 102.9 | 41 to 113, 175 % | 0.68 | 386 | 422 and 85 | 13.1 |
-| Source-switched units | tt | 1.70 to 2.12 | 1.66 to 2.14 | 58.5 | 27.6, 0.01 % | 0.26 | 669 | 134 and 81 | 11.5 |
-| Source-switched units | ss | 0.82 to 1.16 | 1.04 to 1.13 | 31.9 | 27.3, 0.07 % | 0.60 | 528 | 120 and 79 | 11.9 |
-| Drain-steered units | tt | 1.35 to 9.98 | 1.41 to 9.47 | 87.5 | 15.7, 0.00 % | 0.31 | 552 | 139 and 77 | 6.9 |
-| Drain-steered units | ss | 0.21 to 5.63 | 0.27 to 5.40 | 41.7 | 15.4, 0.00 % | 0.62 | 454 | 126 and 76 | 7.1 |
+| First slice, gate-switched | tt | 1.77 to 2.47 | 1.75 to 2.50 | 70.0 | 41 to 113, 173 % | 0.74 | 326 | 333 and 82 | 1172 |
+| First slice, gate-switched | ss | 1.14 to 1.63 | 1.14 to 1.61 | 44.2 | 42 to 113, 170 % | 0.97 | 234 | 282 and 80 | 1166 |
+| First slice, gate-switched | ff | 2.69 to 3.55 | 2.62 to 3.46 | 102.9 | 41 to 113, 175 % | 0.68 | 386 | 422 and 85 | 1123 |
+| Source-switched units | tt | 1.70 to 2.12 | 1.66 to 2.14 | 58.5 | 27.6, 0.01 % | 0.26 | 669 | 134 and 81 | 1081 |
+| Source-switched units | ss | 0.82 to 1.16 | 1.04 to 1.13 | 31.9 | 27.3, 0.07 % | 0.60 | 528 | 120 and 79 | 1114 |
+| Source-switched units | ff | 2.61 to 3.15 | 2.75 to 3.20 | 87.7 | 28.0, 0.07 % | 0.17 | 813 | 154 and 84 | 1054 |
+| Source-switched units, 6/0.26 um latch | tt | 1.90 to 2.31 | 1.92 to 2.33 | 64.7 | 27.6, 0.01 % | 0.29 | 646 | 157 and 81 | 1108 |
+| Source-switched units, 6/0.26 um latch | ss | 0.97 to 1.19 | 1.02 to 1.25 | 34.5 | 27.3, 0.07 % | 0.57 | 525 | 139 and 79 | 1134 |
+| Source-switched units, 6/0.26 um latch | ff | 2.94 to 3.64 | 2.98 to 3.64 | 100.5 | 28.0, 0.07 % | 0.23 | 801 | 191 and 84 | 1079 |
+| Source-switched, constant-gm tail, 72 fingers | tt | 1.33 to 1.65 | 1.36 to 1.68 | 44.9 | 27.6, 0.01 % | 0.37 | 627 | 361 and 81 | 1042 |
+| Source-switched, constant-gm tail, 72 fingers | ss | 0.64 to 0.86 | 0.67 to 0.86 | 22.6 | not kept | 0.84 | 420 | 364 and 79 | not kept |
+| Source-switched, constant-gm tail, 72 fingers | ff | 2.12 to 2.66 | 2.23 to 2.71 | 72.9 | not kept | 0.26 | 791 | 369 and 84 | not kept |
+| Source-switched, constant-gm tail, 144 fingers | tt | 1.59 to 1.91 | 1.62 to 1.96 | 53.1 | 27.6, 0.01 % | 0.30 | 653 | 362 and 81 | 1058 |
+| Source-switched, constant-gm tail, 144 fingers | ss | 0.78 to 1.04 | 0.77 to 1.04 | 27.9 | 27.3, 0.07 % | 0.71 | 508 | 368 and 79 | 1086 |
+| Source-switched, constant-gm tail, 144 fingers | ff | 2.38 to 2.94 | 2.40 to 2.99 | 81.6 | 28.0, 0.07 % | 0.20 | 824 | 374 and 84 | 1035 |
+| Source-switched, threshold-referenced tail, 144 fingers | tt | 1.23 to 1.72 | 1.38 to 1.75 | 46.7 | 27.6, 0.01 % | 0.36 | 637 | 226 and 81 | 1048 |
+| Source-switched, threshold-referenced tail, 144 fingers | ss | 0.72 to 0.93 | 0.71 to 0.93 | 26.0 | 27.3, 0.07 % | 0.76 | 485 | 246 and 79 | 1076 |
+| Source-switched, threshold-referenced tail, 144 fingers | ff | 1.97 to 2.50 | 1.99 to 2.54 | 68.5 | 28.0, 0.07 % | 0.30 | 690 | 216 and 84 | 1036 |
+| Source-switched, threshold-referenced tail, 144 fingers, 6/0.26 um latch | tt | 1.49 to 1.79 | 1.51 to 1.79 | 49.0 | 27.6, 0.01 % | 0.40 | 615 | 250 and 81 | 1083 |
+| Source-switched, threshold-referenced tail, 144 fingers, 6/0.26 um latch | ss | 0.81 to 0.97 | 0.74 to 1.02 | 27.4 | 27.3, 0.07 % | 0.68 | 476 | 262 and 79 | 1098 |
+| Source-switched, threshold-referenced tail, 144 fingers, 6/0.26 um latch | ff | 2.09 to 2.61 | 2.10 to 2.64 | 71.8 | 28.0, 0.07 % | 0.37 | 660 | 246 and 84 | 1047 |
+| Drain-steered units | tt | 1.20 to 2.22 | 1.26 to 2.14 | 60.6 | 19.0, 0.00 % | 0.41 | 598 | 166 and 76 | 1091 |
+| Drain-steered units | ss | 0.40 to 1.15 | 0.34 to 1.07 | 28.8 | 18.7, 0.00 % | 0.63 | 477 | 153 and 75 | 1110 |
+| Drain-steered units | ff | 2.63 to 3.81 | 2.57 to 3.69 | 107.0 | 19.3, 0.00 % | 0.35 | 696 | 196 and 79 | 1089 |
+| Biased tail, trim tails of their own | tt | 0.73 to 2.12 | 0.75 to 2.03 | 38.0 | 17.7, 0.00 % | 0.47 | 542 | 351 and 125 | 1037 |
+| Biased tail, trim tails of their own | ss | 0.55 to 3.12 | 0.34 to 2.73 | 38.4 | 17.3, 0.00 % | 1.09 | 379 | 355 and 119 | 1110 |
+| Biased tail, trim tails of their own | ff | 0.79 to 2.32 | 0.94 to 2.25 | 38.4 | 18.0, 0.02 % | 0.44 | 670 | 349 and 132 | 1059 |
 
-The figures come from `bash scripts/run_block.sh` runs of 2026-12-26 of each candidate's deck (then in `benches/blocks`, with the same lines) on the candidate files as committed, schematic. The first slice has 304 devices, the source-switched slice 286 and the drain-steered slice 164. A corner missing from the table was not run on the committed file. Earlier versions of the source-switched slice, with a 19.2/0.26 um pair, gave 0.67 to 0.91 mV at ss and 1.32 to 1.51 mV at tt, and 1.87 to 2.29 mV at ff in a run of a version edited after those two, which puts its spread from ss to ff near 3.
+The figures come from `bash scripts/run_block.sh` runs of 2026-12-26 of each candidate's deck on the candidate files as committed, schematic, except three cases. The first slice's, the drain-steered slice's and the biased-tail slice's runs were made with the same lines in other files (the decks then stood in `benches/blocks`, and the biased-tail slice and its bias cells were one file). The constant-gm tails were a version of `source_biased.spice` with the tail source on the constant-gm cell of `bias.spice`, 72 or 144 fingers of its 0.3/0.26 um diode, and the 72-finger runs at ss and ff lost their logs (doc/failures.md), so their input load and iterations are not given. The first slice has 304 devices, the source-switched slice 286, the drain-steered slice 184, and the biased-tail slice 98 with 26 in its bias block. A strobe of every candidate takes 1,035 to 1,172 iterations, so none is much cheaper to simulate than the first slice, whose strobe took about 13 CPU-seconds on an idle machine.
 
-The first slice is the baseline. Its floating and held steps agree, their extremes within 0.1 mV, because the inputs settle to the bitlines before either is let go; the 9 mV held against 1.8 mV floating of the failure notes came from an input precharge held on through SAE. Its step follows the overdrive (1.14 mV at ss to 3.55 mV at ff), its input load moves by 173 % over the code, and a slice switches 282 to 422 fF.
+The first slice is the baseline. Its floating and held steps agree, because the inputs settle to the bitlines before either is let go. Its step follows the overdrive (1.14 mV at ss to 3.55 mV at ff), its input load moves by 173 % over the code, and a slice switches 282 to 422 fF.
 
-The source-switched slice has a 14.4/0.26 um pair and 31 units a side at the pair's length and minimum width. Each unit is a device on each input, both draining into the unit's side and switched together in their common source, so the channel charge that a unit's turn-on draws from the inputs is common to both. A unit on its own input alone moved that input by more than its current moved the flip, and the trim ran backwards. The input load is constant within 0.07 % at every code, the held and floating steps agree within 0.31 mV, the latch (3/0.13 um NMOS, 3/0.13 um PMOS) decides in 0.26 ns at tt and 0.60 ns at ss, and the slice switches 120 to 134 fF, about 40 % of the first slice. The step is in its window at tt but falls to 0.82 to 1.16 mV at ss, so the range at ss is 31.9 mV a side.
+The source-switched slice has a 14.4/0.26 um pair and 31 units a side at the pair's length and minimum width. Each unit is a device on each input, both draining into the unit's side and switched together in their common source, so the channel charge that a unit's turn-on draws from the inputs is common to both. The input load is constant within 0.07 % at every code, and the held and floating steps agree within 0.31 mV. The step follows the overdrive as the first slice's does, 0.82 mV at ss to 3.15 mV at ff.
 
-The drain-steered slice keeps the 9.6/0.26 um pair and steers units that always conduct, from trim tails of their own, between dp and dn, with balance nodes that keep dp and dn equally loaded at every code. Its input load does not move with the code, and it is the cheapest to simulate (7 CPU-seconds a strobe against 13), but in this first cut the weights are far from binary (the step from 15 to 16 is 10 mV at tt) and the step falls to 0.21 mV at one carry at ss.
+The plan's remedy for that spread is a tail biased to hold the pair's current density, and two bias cells were tried under the source-switched slice. A constant-gm cell's current rises with temperature, which is the wrong way here: ss is cold and ff hot, and the step went from 0.64 mV at ss to 2.66 mV at ff. A threshold-referenced cell's current falls with temperature (436 uA at ss, 397 uA at tt and 334 uA at ff for 144 fingers, from `slice_tail_bias.sp`), and the step went from 0.81 to 2.61 mV with the 6/0.26 um latch. With the 3/0.13 um latch it took the step from 0.82 to 1.16 mV at ss and 2.61 to 3.15 mV at ff down to 0.72 to 0.93 mV and 1.97 to 2.50 mV, about a fifth lower at every corner, which narrowed the spread of the step (largest over smallest) from 3.8 to 3.5, and from 3.8 to 3.2 with the 6/0.26 um latch. The step of a ratio trim in a dynamic latch follows more than the pair's static overdrive, and neither cell holds it.
 
-A slice with a tail biased to hold the pair's current density was not brought to a deck in this study, so the plan's remedy for the step's spread over the corners has no figures yet.
+The drain-steered slice keeps its pair's current and steers units that always conduct, from trim tails of their own, between dp and dn, with balance nodes that keep dp and dn equally loaded. Its input load does not move with the code, but its step spreads as the others' do, from 0.40 mV at ss to 3.81 mV at ff.
 
-Against the budgets of the plan, no candidate meets every one:
+The biased-tail slice sets its trim current apart from the pair: a constant-gm tail and trim tails from a threshold-referenced cell, with units on their own inputs. It is the only candidate whose step near code 0 holds over the corners (1.53 to 1.82 mV from code 0 to 1 at tt, ss and ff), and its range is 38.0 to 38.4 mV a side at every corner. Its weights compress at high codes (0.55 mV from 30 to 31 at ss) and its positive and negative codes disagree, its small latch decides in 1.09 ns at ss, and its bias block draws 28 uA from the supply.
 
-| Budget | First slice | Source-switched | Drain-steered |
-|---|---|---|---|
-| Step 1.5 to 2.2 mV, every corner | misses by 0.36 at ss and 1.35 at ff | met at tt; 0.34 to 0.68 short at ss | misses at tt and ss by up to 7.8 |
-| Range at least 45 mV a side | 0.8 short at ss | 13.1 short at ss | 3.3 short at ss |
-| Input load within 5 % | 170 to 175 % | 0.07 % | 0.00 % |
-| SAE to decision at most 0.5 ns at ss | 0.97 | 0.60 | 0.62 |
-| Switched capacitance of a slice (power) | 282 to 422 fF | 120 to 134 fF | 126 to 139 fF |
+### Latch sizes
 
-The choice is the source-switched slice. Against the specification's rows it has the most margin: of the corners run on it, its step misses the row's 1.3 mV only at ss (by 0.14 to 0.48 mV), where the first slice misses the row's 2.5 mV at ff by up to 1.05 mV, and the drain-steered cut misses at tt and at ss. It makes the input load constant, which the split at codes +-31 and the replica's copy of an input need, its held and floating steps agree, which is what a trim strobe must have to find a read's offset, and four slices switch about 0.11 mW less than the first slice at 100 MHz and 1.2 V, which brings the whole read's 0.299 mW near 0.19 mW. Its step still follows the overdrive: at ss it is about 0.55 of its value at tt, where the first slice's is about 0.66; the biased tail of the plan is the change that is to hold it, and it has to be studied on this slice before the slice goes into the macro. A bias block would bring its own rows (start-up from an idle supply ramp at every corner, and its current over 1.08 to 1.32 V).
+The latch was swept on the source-switched trim. The sigma is that of the untrimmed offset of the four-slice core over 30 fixed-seed samples at tt (120 values, `scripts/slice_sigma.py`, schematic), and the other figures are from the study deck at ss.
 
-Not done in this study, and open: the biased tail; the source-switched slice at ff on the committed file and the drain-steered slice at ff; the latch sizes for the chosen trim (only the 3/0.13 um latch above was run); the untrimmed offset sigma over 120 values of the chosen slice's core; and the kick, which at 528 to 669 mV on the 14.4 um pair is twice the first slice's and takes the inputs near 0.53 V at tt.
+| Latch NMOS | Tail | Sigma at tt (mV) | SAE to decision at ss, 2 mV (ns) | Kick at ss (mV) | Switched at ss, slice and SAE (fF) | Step floating at ss (mV) | Range at ss (mV) |
+|---|---|---|---|---|---|---|---|
+| 3/0.13 um, 3 fingers | switch | 6.12 | 0.60 | 528 | 120 and 79 | 0.82 to 1.16 | 31.9 |
+| 3/0.26 um, 3 fingers | switch | 4.89 | 0.53 | 526 | 128 and 79 | 0.96 to 1.22 | 30.9 |
+| 6/0.26 um, 6 fingers | switch | 4.10 | 0.57 | 525 | 139 and 79 | 0.97 to 1.19 | 34.5 |
+| 6/0.26 um, 6 fingers | threshold-referenced | 3.70 | 0.68 | 476 | 262 and 79, bias included | 0.81 to 0.97 | 27.4 |
+
+The latch PMOS is 3/0.13 um with two fingers in every row. The first slice's four slices gave 3.84 mV over the 120 values of the offset bench in the CI run of commit a796dba. The 3/0.13 um latch sets much of the offset (6.12 against 4.10 mV), the 3/0.26 um latch decides fastest, and the 6/0.26 um latch gives the sigma with margin for 0.04 ns more than the 3/0.26 um one. No latch decides within 0.5 ns at ss with 2 mV.
+
+### Choice
+
+A trim's units can be resized to move its step up or down at every corner together, so what decides whether a trim can meet the step window and the range is the spread of its step from the smallest at ss to the largest at ff. The specification's window (1.3 to 2.5 mV) allows a ratio of 1.92 and the plan's (1.5 to 2.2 mV) 1.47. Against the budgets of the plan, no candidate meets every one:
+
+| Budget | First slice | Source-switched, 6/0.26 um latch | Threshold-referenced tail, 6/0.26 um latch | Drain-steered | Biased tail, trim tails |
+|---|---|---|---|---|---|
+| Step 1.5 to 2.2 mV, every corner | 0.36 short at ss, 1.35 over at ff | 0.53 short at ss, 1.44 over at ff | 0.69 short at ss, 0.41 over at ff | 1.10 short at ss, 1.61 over at ff | 0.95 short at ss, 0.92 over at ss |
+| Spread of the step, largest over smallest | 3.1 | 3.8 | 3.2 | 9.5 | 5.7 |
+| Range at least 45 mV a side | 0.8 short at ss | 10.5 short at ss | 17.6 short at ss | 16.2 short at ss | 7.0 short at tt |
+| Input load within 5 % | 170 to 175 % | 0.07 % | 0.07 % | 0.00 % | 0.02 % |
+| SAE to decision at most 0.5 ns at ss | 0.97 | 0.57 | 0.68 | 0.63 | 1.09 |
+| Untrimmed sigma at most 5 mV | 3.84 | 4.10 | 3.70 | not run | not run |
+| Held less floating flip, largest over the codes | not listed | 0.75 mV at tt | 0.45 mV at tt | not listed | not listed |
+| Switched a strobe, slice (power) | 282 to 422 fF | 139 to 191 fF | 246 to 262 fF with its bias | 153 to 196 fF | 349 to 355 fF with its bias |
+
+The choice is the source-switched slice with the 6/0.26 um latch NMOS on a tail current source of 144 fingers of 0.3/0.26 um, biased from the threshold-referenced cell (`source_biased_wide.spice`). Of the candidates whose input load is constant, its step spreads the least (3.2, against 3.8 for the same slice on a tail switch), so a resize of its units misses the specification's step row by the least. At its present size it misses that row by 0.49 mV at ss (0.81 mV) and by 0.11 mV at ff (2.61 mV), and its range at ss by 12.6 mV. Scaled up by 1.6 to bring the ss step to 1.3 mV, its ff step would be about 4.2 mV and its ss range about 44 mV. Its sigma (3.70 mV) is the lowest of the study, its held and floating flips differ by at most 0.45 mV (at code +31 at tt), its input load is constant, and it decides in 0.68 ns at ss with 2 mV. The slice alone switches about 150 fF a strobe at tt (250 fF less the bias cell's 12 uA over 10 ns), so four slices, their SAE load and one bias cell take about 0.15 mW at 100 MHz and 1.2 V, and the whole read comes near 0.21 mW at tt against the first cut's 0.299 mW (an estimate from the study's switched charge, not a run of the macro).
+
+The bias cell brings its own rows, measured by `slice_tail_bias.sp` at tt, ss and ff on the schematic: after a supply ramp from an idle 0 V the tail current settles within 1 % in 1.5 to 12.5 ns, it moves by 1.7 to 3.2 % over 1.08 to 1.32 V, it is 397 uA at tt, 436 uA at ss and 334 uA at ff for the 144 fingers, and the cell draws 9.5 to 13.5 uA. The biased-tail slice with trim tails of its own is the only candidate whose step holds near code 0, but its weights are far from binary at high codes and it switches more than twice as much.
+
+Open after the study, for the slice in the macro:
+
+- No candidate holds the step over the corners, so trim_step, trim_range and offset_trimmed stay pending. At ff the step is near the 3 mV of offset_trimmed, so the residual after trim can pass that row.
+- The study ran without mismatch. A unit of 0.15/0.26 um has a threshold sigma near 20 mV, and the carry from 15 to 16, which switches 31 units, can be non-monotonic at ss, so the units must be sized for the carries and the trim steps measured over the fixed-seed samples.
+- The held and floating flips part with the code (0.45 mV at code -31 at tt), beyond the 0.3 mV that a trim strobe may differ from a read, so the hold of a trim strobe must end at SAE as a read's does.
+- The memory of the last decision (the off units' sources float) and the noise at codes +-31 have not been run.
+- The decision time at ss is above the plan's 0.5 ns, and the kick, 476 to 690 mV on the 14.4 um pair, is about twice the first slice's, which the read bench must show does not disturb the split.
+- A strobe costs about as many iterations as the first slice's (1,036 to 1,134 against 1,123 to 1,172), so the CPU budget must come from the plan's other levers.
