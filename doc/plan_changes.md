@@ -78,7 +78,7 @@ The bench strobes two copies of the slice at 100 MHz in one transient. The held 
 | Biased tail, trim tails of their own | ss | 0.55 to 3.12 | 0.34 to 2.73 | 38.4 | 17.3, 0.00 % | 1.09 | 379 | 355 and 119 | 1110 |
 | Biased tail, trim tails of their own | ff | 0.79 to 2.32 | 0.94 to 2.25 | 38.4 | 18.0, 0.02 % | 0.44 | 670 | 349 and 132 | 1059 |
 
-The figures come from `bash scripts/run_block.sh` runs of 2026-12-26 of each candidate's deck on the candidate files as committed, schematic, except three cases. The first slice's, the drain-steered slice's and the biased-tail slice's runs were made with the same lines in other files (the decks then stood in `benches/blocks`, and the biased-tail slice and its bias cells were one file). The constant-gm tails were a version of `source_biased.spice` with the tail source on the constant-gm cell of `bias.spice`, 72 or 144 fingers of its 0.3/0.26 um diode, and the 72-finger runs at ss and ff lost their logs (doc/failures.md), so their input load and iterations are not given. The first slice has 304 devices, the source-switched slice 286, the drain-steered slice 184, and the biased-tail slice 98 with 26 in its bias block. A strobe of every candidate takes 1,035 to 1,172 iterations, so none is much cheaper to simulate than the first slice, whose strobe took about 13 CPU-seconds on an idle machine.
+The figures come from `bash scripts/run_block.sh` runs of 2026-12-26 of each candidate's deck on the candidate files as committed, schematic, with two exceptions. The first slice's, the drain-steered slice's and the biased-tail slice's runs were made with the same lines in other files (the decks then stood in `benches/blocks`, and the biased-tail slice and its bias cells were one file). The constant-gm tails were a version of `source_biased.spice` with the tail source on the constant-gm cell of `bias.spice`, 72 or 144 fingers of its 0.3/0.26 um diode, and the 72-finger runs at ss and ff lost their logs (doc/failures.md), so their input load and iterations are not given. The first slice has 304 devices, the source-switched slice 286, the drain-steered slice 184, and the biased-tail slice 98 with 26 in its bias block; the threshold-referenced tail cell has 11. A strobe of every candidate takes 1,035 to 1,172 iterations, so none is much cheaper to simulate than the first slice, whose strobe took 13.1 to 13.5 s of ngspice's transient time in the study's first runs.
 
 The first slice is the baseline. Its floating and held steps agree, because the inputs settle to the bitlines before either is let go. Its step follows the overdrive (1.14 mV at ss to 3.55 mV at ff), its input load moves by 173 % over the code, and a slice switches 282 to 422 fF.
 
@@ -126,7 +126,7 @@ Open after the study, for the slice in the macro:
 
 - No candidate holds the step over the corners, so trim_step, trim_range and offset_trimmed stay pending. At ff the step is near the 3 mV of offset_trimmed, so the residual after trim can pass that row.
 - The study ran without mismatch. A unit of 0.15/0.26 um has a threshold sigma near 20 mV, and the carry from 15 to 16, which switches 31 units, can be non-monotonic at ss, so the units must be sized for the carries and the trim steps measured over the fixed-seed samples.
-- The held and floating flips part with the code (0.45 mV at code -31 at tt), beyond the 0.3 mV that a trim strobe may differ from a read, so the hold of a trim strobe must end at SAE as a read's does.
+- The held and floating flips part with the code (0.45 mV at code +31 at tt), beyond the 0.3 mV that a trim strobe may differ from a read, so the hold of a trim strobe must end at SAE as a read's does.
 - The memory of the last decision (the off units' sources float) and the noise at codes +-31 have not been run.
-- The decision time at ss is above the plan's 0.5 ns, and the kick, 476 to 690 mV on the 14.4 um pair, is about twice the first slice's, which the read bench must show does not disturb the split.
-- A strobe costs about as many iterations as the first slice's (1,036 to 1,134 against 1,123 to 1,172), so the CPU budget must come from the plan's other levers.
+- The decision time at ss is above the plan's 0.5 ns, and the kick, 476 to 660 mV on the 14.4 um pair, is about twice the first slice's, which the read bench must show does not disturb the split.
+- A strobe costs about as many iterations as the first slice's (1,035 to 1,134 against 1,123 to 1,172), so the CPU budget must come from the plan's other levers.
