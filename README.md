@@ -135,7 +135,7 @@ Each bench run is one ngspice thread in a folder of its own. The times below are
 | faults: strobe with fault_slice_sizing | 3 | 1.3 | 1.2 | 1.4 | 4 |
 | faults: controller_bench with fault_majority | 1 | under 0.1 | | | under 0.1 |
 
-The whole CI run, from a clean clone with an empty HOME on eight cores, took 4,740 s (79 minutes) of wall time and 522 CPU-minutes (31,243 s user and 98 s system time of `.ci/run`). An earlier run of the same design, on commit 2cfefa6, took 4,506 s and 495 CPU-minutes. This misses the plan's CPU budget, an aim of 240 and at most 320 CPU-minutes, by about 1.6 times; `signoff/pending` (cpu_budget) and `doc/attempts/` hold the reason and the three attempts. 522 CPU-minutes need at least five busy cores to finish within CI's 120 minutes, so on a machine with fewer cores CI would run past its limit; this is the plan's reason for the budget. Earlier clean-clone runs on the same kind of machine took 634 CPU-minutes (commit dd08eeb), 622 (896dd09) and 558 (f6ee924), and one of commit cb5879d on another host of this kind took 825 CPU-minutes and over 6,700 s, so the host's speed moves the total by more than the design does.
+The last whole CI run, from a clean clone of commit 8b638dd with an empty HOME on eight cores and nothing else running, took 6,438 s (107 minutes) of wall time and 701 CPU-minutes (41,922 s user and 143 s system time of `.ci/run`). It simulates the same macro as the run of commit bb2f739 that the tables above come from, which took 4,740 s and 522 CPU-minutes (31,243 s user and 98 s system); the only step it adds, the offset sigma from the run's logs, takes under a second, so the growth is the host's speed, and a run of 2cfefa6 on the same design took 4,506 s and 495 CPU-minutes. At 107 minutes on eight cores, CI is within 13 minutes of its 120-minute limit, and a host with fewer or slower cores would pass it. This misses the plan's CPU budget, an aim of 240 and at most 320 CPU-minutes, by 1.6 to 2.2 times; `signoff/pending` (cpu_budget) and `doc/attempts/` hold the reason and the three attempts. 701 CPU-minutes need at least six busy cores to finish within CI's 120 minutes, so on a machine with fewer cores CI would run past its limit; this is the plan's reason for the budget. Earlier clean-clone runs on the same kind of machine took 634 CPU-minutes (commit dd08eeb), 622 (896dd09) and 558 (f6ee924), and one of commit cb5879d on another host of this kind took 825 CPU-minutes and over 6,700 s, so the host's speed moves the total by more than the design does.
 
 In this run's own times the model bench adds 18 run-minutes, its rerun under the replica-count fault 17, and the controller's flow 1.5, about 36 in all. The fault was moved from bitline_split to the model's split, so the three reads that it reran while signoff refused it (31 run-minutes at this run's read times, 37 in the run of dd08eeb) are gone. By this run's times the additions exceed what was freed by about 5 run-minutes, about 1 % of the run; the whole run's CPU time did not grow against the earlier runs on this kind of machine.
 
