@@ -22,9 +22,10 @@ READ_NS = 4.5
 PAUSE_NS = 6.0
 # The transient runs on from strobe to strobe; its stop time bounds the strobes of one session.
 STROBE_LIMIT = 4000
-# A session's first search maps its window with this gain, below the 0.46 of the schematic at every
-# corner so the window errs wide; a window that still misses is searched again after a calibration.
-GAIN_GUESS = 0.35
+# A session's first search maps its window with this gain, below the 0.73 to 0.75 of the schematic and the
+# 0.56 to 0.58 of the drawn core at tt, ss and ff, so the window errs wide; a window that still misses is
+# searched again after a calibration.
+GAIN_GUESS = 0.48
 # The decision resolves a fraction of a millivolt on nodes near the supply, where Newton's default
 # relative tolerance of 1e-3 leaves about a millivolt: at 1e-3 the offsets moved by up to 2 mV,
 # at 1e-4 they agree with 3e-5 and with a 0.1 ns step to 0.12 mV.

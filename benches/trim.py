@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sense_offset import CODE_LIMIT, SLICES, SearchError, Strobes, WindowError, environment_paths, measure_offsets
 
-WIDE_MV = (-120.3, 119.7)
+WIDE_MV = (-200.3, 199.7)
 MARGIN_MV = 3.0
 RESOLUTION_MV = 0.05
 MEMORY_MARGIN_MV = 6.0

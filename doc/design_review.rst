@@ -10,7 +10,7 @@ as built (its netlists, logs, pending list and a repeat of its CI run), F7 to F1
 reader of the plan's changes for it, and F12 to F17 from a review of the drawn core and the trial runs of
 the macro on it. M1 is a finding of the model's bench. L1 to L6 came from one more reader, who had only the specification,
 the plan and the plan's changes for the redrawn sense core (the plan's changes, Drawn sense core), and S1 to S10 from one more reader, who had only the
-specification, the plan and the slice study with its choice (the plan's changes, Sense slice, second design: trims compared). The figures in the failing cases were worked
+specification, the plan and the slice study with its choice (the plan's changes, Sense slice, second design: trims compared). P1 to P7 came from one more reader, who had only the specification, the plan and the plan's changes for the slice in the macro (the plan's changes, Sense slice, second design: in the macro). The figures in the failing cases were worked
 by hand from the plan's own numbers, except where a case names a bench, whose figure is from a
 schematic simulation.
 
@@ -426,3 +426,56 @@ schematic simulation.
      - Minor
      - Not measured yet: the noise bench runs at codes 0 and +-31 with the slice in the macro.
      - Open: ``sense_noise`` at codes 0 and +-31
+   * - P1
+     - The 9.6 um pair buys the range at ss (41.8 mV) by moving the step out of the window: about 2.54 mV
+       at tt and 3.9 mV at ff, so the residual after trim, up to one step, passes 3 mV in about a quarter of
+       the slices at ff.
+     - Serious
+     - Not fixed: no trim of the study holds the step over the corners, and the range is a row that the first
+       slice met, so the range was kept and trim_step and offset_trimmed stay in the pending list.
+     - ``trim_step``, ``offset_trimmed`` (pending)
+   * - P2
+     - At ff the range (about 120 mV a side) approaches the split, so a read of the bit that a code of +31 or
+       -31 opposes sees the split less the range.
+     - Serious
+     - The read bench reads both data values at codes 0, +31 and -31 at every corner and fails a wrong or
+       missing Q.
+     - ``read`` at ff (access_ns and split_mv at codes 0 and +-31)
+   * - P3
+     - The replica's copy of a slice input sits in the timing block, so extraction adds wiring to the real
+       input only; each 10 fF on the 56 fF sensed node lowers the split by about 15 %.
+     - Serious
+     - Not fixed yet: the copy must be drawn inside the core and k refitted on the extracted core.
+     - ``replica_input_copy`` and ``core_extracted_in_macro`` in the pending list
+   * - P4
+     - A weight written with m=W takes one 4 nm width draw for all its units, about 0.43 unit of error at
+       weight 16 against 0.11 unit for separate units, so schematic carries differ from drawn ones.
+     - Moderate
+     - Kept: the kit scales the threshold and mobility mismatch by 1/sqrt(m) as for separate units (read in
+       the kit's model file), and the shared width draw errs on the wide side. Carries over the mismatch
+       samples are not measured yet (S3).
+     - Open with S3
+   * - P5
+     - A search that skips its window-end strobes could return a window end as the flip if the prediction
+       misses, and a missed ff window would clip every step to the prediction.
+     - Moderate
+     - Confirmed in a trial: without the end strobes the first strobe after a code change misread, and three
+       slices of one group came out at the window's lower end (design failures, Second slice in the macro).
+       The search checks both ends first again, and a failed end check raises the window error, after which
+       the trim sweep searches its wide window.
+     - ``tests/test_sense_offset.py`` (``test_bisect_fails_outside_window``, ``test_bisect_rejects_swapped_sign``); ``trim``
+   * - P6
+     - The pattern bench's check of a wordline above 0.1 VDD during equalize is a glitch check, which a longer
+       time step could miss at twice the default truncation error.
+     - Minor
+     - Measured at tt only: the pattern run of column address 0 at trtol 14 gave no bit errors and no overlap,
+       and eight cycles took 3,511 Newton iterations against 4,384 at the default. A glitch test at 50 ps was
+       not run.
+     - ``pattern`` at tt, ss and ff in CI
+   * - P7
+     - The split at code 0 (138 mV at tt in the model) is above the plan's 105 mV target, which lengthens
+       wordline to SAE and access at ss.
+     - Minor
+     - Kept: six cells keep the split inside 60 to 180 mV at every corner and leave the halved replica's split
+       above 180 mV, so the planted fault is still caught.
+     - ``bitline_split``, ``model_split_code0``, ``access_time``

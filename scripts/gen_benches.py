@@ -230,7 +230,9 @@ def main():
     schedule = pattern_schedule(0)
     text = deck("Arksense pattern: checkerboard and inverse on every cell of one column address", schedule,
                 MACRO_NODES + WORDLINES, "pattern.dat",
-                finals=[f"v(xdut.xarray.xc_{row}_{column}.q)" for row in range(ROWS) for column in range(16)])
+                finals=[f"v(xdut.xarray.xc_{row}_{column}.q)" for row in range(ROWS) for column in range(16)],
+                options=["* Bit errors need only the logic levels, so the truncation error may be twice the default.",
+                         ".options trtol=14"])
     text = _column_sources(text)
     (OUT / "pattern.sp").write_text(text)
 
@@ -238,7 +240,9 @@ def main():
     (OUT / "address.json").write_text(json.dumps(expectations(address), indent=1) + "\n")
     (OUT / "address.sp").write_text(deck("Arksense address: each row's number written to column address 0 and read back", address,
                                          MACRO_NODES + WORDLINES, "pattern.dat",
-                                         finals=[f"v(xdut.xarray.xc_{row}_{column}.q)" for row in range(ROWS) for column in range(16)]))
+                                         finals=[f"v(xdut.xarray.xc_{row}_{column}.q)" for row in range(ROWS) for column in range(16)],
+                                         options=["* Bit errors need only the logic levels, so the truncation error may be twice the default.",
+                         ".options trtol=14"]))
 
     power = power_schedule()
     text = deck("Arksense power: continuous reads at 100 MHz", power, ["v(CLK)", "v(Q0)", "v(VDD)", "i(Vdd)"], "power.dat")

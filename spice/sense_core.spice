@@ -1,359 +1,206 @@
-* Arksense sense amplifiers
+* Arksense sense amplifiers: four StrongARM slices with a source-switched trim, each on a tail
+* current source that one threshold-referenced bias cell sets for the whole core
 
 .subckt sense_core SO0 SO1 SO2 SO3 SA_P0 SA_P1 SA_P2 SA_P3 SA_N0 SA_N1 SA_N2 SA_N3 SAE
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11
 + TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 VDD VSS
-X0 SO0 SA_P0 SA_N0 SAE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS sense_core_slice
-X1 SO1 SA_P1 SA_N1 SAE TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 VDD VSS sense_core_slice
-X2 SO2 SA_P2 SA_N2 SAE TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 VDD VSS sense_core_slice
-X3 SO3 SA_P3 SA_N3 SAE TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 VDD VSS sense_core_slice
-
+X0 SO0 SA_P0 SA_N0 SAE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS vtail sense_core_slice
+X1 SO1 SA_P1 SA_N1 SAE TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 VDD VSS vtail sense_core_slice
+X2 SO2 SA_P2 SA_N2 SAE TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 VDD VSS vtail sense_core_slice
+X3 SO3 SA_P3 SA_N3 SAE TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 VDD VSS vtail sense_core_slice
+XB VDD VSS vtail sense_tail_bias
 .ends
 
-.subckt sense_core_slice SO INP INN SAE T0 T1 T2 T3 T4 TS VDD VSS
+* Tail bias. A threshold-referenced cell sets a current that falls as the threshold falls, so the
+* tail's overdrive, and with it the trim step, moves less from ss to ff than on a tail switch alone
+* (step spread 3.2 against 3.8 in the slice study at tt, ss and ff).
+.subckt sense_tail_bias VDD VSS VTAIL
+XN0 sense level VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ long, so its threshold and not its length sets the level
+XR0 level VSS VSS rppd w=0.5u l=300u $ about 150 kOhm, about 3 uA at the threshold
+XN1 mirror sense level VSS sg13_lv_nmos w=16u l=0.5u ng=2 $ wide, for headroom at 1.08 V and -20 C
+XP0 sense mirror VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+XP1 mirror mirror VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+* start-up
+XP2 start VSS VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ weak pull-up, about 0.1 uA
+XN2 start VTAIL VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1
+XN3 mirror start VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 $ weak, so the cell can take over while it still pulls
+* tail diode
+XP3 VTAIL mirror VDD VDD sg13_lv_pmos w=8u l=1u ng=2 $ four times the cell's current
+XN4 VTAIL VTAIL VSS VSS sg13_lv_nmos w=0.6u l=0.26u ng=2 $ two fingers of a tail source's 144
+* decoupling, against SAE's kick through the four tail sources
+XC0 VSS VTAIL VSS VSS sg13_lv_nmos w=4u l=4u ng=2
+.ends
+
+.subckt sense_core_slice SO INP INN SAE T0 T1 T2 T3 T4 TS VDD VSS VTAIL
 
 * input pair and tail
-XN0 dp INP tail VSS sg13_lv_nmos w=9.6u l=0.26u ng=8 $ 0.26u keeps the 2 nm length error near 1%
+XN0 dp INP tail VSS sg13_lv_nmos w=9.6u l=0.26u ng=8 $ 0.26u keeps the 2 nm length error near 1 %; 9.6u gives a range of 42 mV a side at ss, where 14.4u gave 27 mV
 XN1 dn INN tail VSS sg13_lv_nmos w=9.6u l=0.26u ng=8
-XN2 tail SAE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XN2 tail SAE foot VSS sg13_lv_nmos w=6u l=0.13u ng=6 $ tail switch, short for a low drop above the current source
+XN3 foot VTAIL VSS VSS sg13_lv_nmos w=43.2u l=0.26u ng=144 $ 72 times the bias diode's two fingers: about 0.4 mA at tt
 
 * latch
-XN3 outn outp dp VSS sg13_lv_nmos w=16u l=0.5u ng=8 $ 0.5u cuts the 2 nm length error, which set the offset at 0.13u; longer slows the decision and the offset rises again
-XN4 outp outn dn VSS sg13_lv_nmos w=16u l=0.5u ng=8
-XP0 outn outp VDD VDD sg13_lv_pmos w=6u l=0.26u ng=4 $ 0.26u halves the length error; 6u holds the outputs' common dip near 0.45 V at ss 100 C, where 3u let them regenerate from 0.40 V in 1.2 ns
-XP1 outp outn VDD VDD sg13_lv_pmos w=6u l=0.26u ng=4
+XN4 outn outp dp VSS sg13_lv_nmos w=6u l=0.26u ng=6 $ 0.26u and 6u took the untrimmed sigma from 6.1 to 3.7 mV over 120 values; decides in 0.68 ns at ss
+XN5 outp outn dn VSS sg13_lv_nmos w=6u l=0.26u ng=6
+XP0 outn outp VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 $ small, so the latch's load stays light
+XP1 outp outn VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
 
 * reset
-XP2 outn SAE VDD VDD sg13_lv_pmos w=0.5u l=0.26u ng=1 $ 0.26u halves the length error of their turn-off under SAE
-XP3 outp SAE VDD VDD sg13_lv_pmos w=0.5u l=0.26u ng=1
-XP4 dp SAE VDD VDD sg13_lv_pmos w=0.5u l=0.26u ng=1
-XP5 dn SAE VDD VDD sg13_lv_pmos w=0.5u l=0.26u ng=1
-* The tail is reset too, or it charges through the pair to a level that depends on how long
-* ago the last strobe was, and a trim found at 100 MHz would not hold after idle.
-XP74 tail SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-* Equalizers: the reset devices alone left outp and outn 4 to 14 mV apart 2 ns after a
-* decision, which the next strobe took as an offset toward the last decision.
-XP75 outp SAE outn VDD sg13_lv_pmos w=0.5u l=0.26u ng=1 $ shorts outp to outn in reset; its charge at turn-off goes to both sides
-XP81 outn SAE outp VDD sg13_lv_pmos w=0.5u l=0.26u ng=1 $ XP75's mirror half, so the drawn row is mirrored about the pair's axis
-XP76 dp SAE dn VDD sg13_lv_pmos w=0.5u l=0.26u ng=1 $ the same for dp and dn, whose reset the trim fingers load unequally at +-31
-XP82 dn SAE dp VDD sg13_lv_pmos w=0.5u l=0.26u ng=1 $ XP76's mirror half
+XP2 outn SAE VDD VDD sg13_lv_pmos w=0.3u l=0.26u ng=1 $ 0.26u halves the length error of their turn-off under SAE
+XP3 outp SAE VDD VDD sg13_lv_pmos w=0.3u l=0.26u ng=1
+XP4 dp SAE VDD VDD sg13_lv_pmos w=0.3u l=0.26u ng=1
+XP5 dn SAE VDD VDD sg13_lv_pmos w=0.3u l=0.26u ng=1
+* The tail is reset too, so its level at SAE does not depend on the time since the last strobe.
+XP6 tail SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* Equalizers, in mirrored halves: the reset devices alone left the nodes apart after a decision,
+* which the next strobe took as an offset toward the last decision.
+XP7 outp SAE outn VDD sg13_lv_pmos w=0.3u l=0.26u ng=1
+XP8 outn SAE outp VDD sg13_lv_pmos w=0.3u l=0.26u ng=1
+XP9 dp SAE dn VDD sg13_lv_pmos w=0.3u l=0.26u ng=1
+XP10 dn SAE dp VDD sg13_lv_pmos w=0.3u l=0.26u ng=1
 
 * output buffers, equal latch loads in either SR state
-XP6 seti outn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ threshold near VDD/2, above the 0.44 V to which both outputs dip
-XN5 seti outn VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-XP7 clri outp VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN6 clri outp VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XP11 seti outn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ threshold near half supply, above the outputs' common dip
+XN6 seti outn VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XP12 clri outp VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN7 clri outp VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 
-* set = outp high and outn low, clr the reverse. Both outputs dip together to about 0.45 V before
-* the latch regenerates, which took two plain inverters high at once and pulsed SO.
-XP77 ns1 outn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ NOR2 series pull-up, twice the inverter's PMOS in effect halved
-XP78 set clri ns1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN217 set outn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drives only the SR latch's two gates
-XN218 set clri VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP79 nc1 outp VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XP80 clr seti nc1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN219 clr outp VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN220 clr seti VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* set and clear. Both outputs dip together before the latch regenerates, so set and clear are
+* NOR-gated: two plain inverters went high at once and pulsed SO.
+XP13 setx outn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ series pull-up of the NOR
+XP14 set clri setx VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN8 set outn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drives only the SR latch's two gates
+XN9 set clri VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP15 clrx outp VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XP16 clr seti clrx VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN10 clr outp VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN11 clr seti VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * SR latch
-XP8 nq clr VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XP9 q qb nq VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN7 q clr VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN8 q qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP10 nqb set VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XP11 qb q nqb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN9 qb set VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN10 qb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP17 nq clr VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XP18 q qb nq VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN12 q clr VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN13 q qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP19 nqb set VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XP20 qb q nqb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN14 qb set VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN15 qb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * output driver
-XP12 SO qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XN11 SO qb VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XP21 SO qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ drives the control block's Q latch and its wire
+XN16 SO qb VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 
 * sign
-XP13 tsb TS VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 $ drives the sign inputs of all five xsn NANDs, 7.2 um of gate, and 51 fF of wire
-XN12 tsb TS VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
+XP22 tsb TS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN17 tsb TS VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 
-* weight 1 select
-XP14 ysn0 T0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ fanout near 3 into the 4 um inverter
-XP15 ysn0 TS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN13 ysn0 T0 nys0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XN14 nys0 TS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XP16 xsn0 T0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XP17 xsn0 tsb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN15 xsn0 T0 nxs0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XN16 nxs0 tsb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XP18 bn0 ysn0 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 $ every select inverter drives 66 to 121 fF of wire from the select strip to the switch rows on the drawn core; 0.3u/0.2u left a code change half-done 2 ns later, with a switch and its pull-down both partly on
-XN17 bn0 ysn0 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-XP19 ap0 bn0 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN18 ap0 bn0 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-XP20 bp0 xsn0 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN19 bp0 xsn0 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-XP21 an0 bp0 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN20 an0 bp0 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
+* Trim. A unit is one 0.15/0.26 um device on each input, both draining into the same side and
+* switched in their common source, so its gates never leave their inputs and each input's load
+* does not move with the code (0.07 % in the slice study). A unit on its own input alone moved
+* that input more than its current moved the flip, and the trim ran backwards; with a twin on
+* the other input the pull is common to both. Weight W is W units in parallel, written with the
+* kit's multiplier m=W: the kit scales the threshold and mobility mismatch by 1/sqrt(m), as for W
+* separate units, and draws the 4 nm width error once for all W, which errs on the wide side.
+* Positive codes (TS low) pull dp, negative codes dn.
 
-* weight 1 halves, gates switched to the input or to ground
-XN21 dp gap0 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1 $ half unit, one device a finger keeps the fringe per unit equal
-XN22 INP ap0 gap0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ single finger at every weight keeps the junction per unit equal
-XP22 INP bn0 gap0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN23 gap0 bn0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XN24 dp gbp0 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN25 INP bp0 gbp0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP23 INP an0 gbp0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN26 gbp0 an0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XN27 dn gan0 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN28 INN an0 gan0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP24 INN bp0 gan0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN29 gan0 bp0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XN30 dn gbn0 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN31 INN bn0 gbn0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP25 INN ap0 gbn0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XN32 gbn0 ap0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* weight 1, bit T0
+XSp1a selp1b T0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ NAND of the bit and the sign
+XSp1b selp1b tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSp1c selp1b T0 selp1x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSp1d selp1x tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSp1e selp1 selp1b VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ scales with the weight, so every select line dips alike when its switches turn on at SAE
+XSp1f selp1 selp1b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XSn1a seln1b T0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSn1b seln1b TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSn1c seln1b T0 seln1x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSn1d seln1x TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSn1e seln1 seln1b VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSn1f seln1 seln1b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XUp1a dp INP srcp1 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=1 $ the pair's length at minimum width
+XUp1b dp INN srcp1 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=1 $ twin on the other input, so the unit's pull on the floating inputs is common
+XUp1c srcp1 selp1 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ source switch, off between strobes
+XUn1a dn INN srcn1 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=1
+XUn1b dn INP srcn1 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=1
+XUn1c srcn1 seln1 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 
-* weight 2 select
-XP26 ysn1 T1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XP27 ysn1 TS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN33 ysn1 T1 nys1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XN34 nys1 TS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XP28 xsn1 T1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XP29 xsn1 tsb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN35 xsn1 T1 nxs1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XN36 nxs1 tsb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XP30 bn1 ysn1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN37 bn1 ysn1 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-XP31 ap1 bn1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN38 ap1 bn1 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-XP32 bp1 xsn1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN39 bp1 xsn1 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-XP33 an1 bp1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN40 an1 bp1 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
+* weight 2, bit T1
+XSp2a selp2b T1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSp2b selp2b tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSp2c selp2b T1 selp2x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSp2d selp2x tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSp2e selp2 selp2b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=2
+XSp2f selp2 selp2b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2
+XSn2a seln2b T1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSn2b seln2b TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSn2c seln2b T1 seln2x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSn2d seln2x TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSn2e seln2 seln2b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=2
+XSn2f seln2 seln2b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2
+XUp2a dp INP srcp2 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=2
+XUp2b dp INN srcp2 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=2
+XUp2c srcp2 selp2 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
+XUn2a dn INN srcn2 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=2
+XUn2b dn INP srcn2 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=2
+XUn2c srcn2 seln2 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
 
-* weight 2 halves, gates switched to the input or to ground
-XN41 dp gap1 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN42 dp gap1 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN43 INP ap1 gap1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XP34 INP bn1 gap1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN44 gap1 bn1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN45 dp gbp1 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN46 dp gbp1 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN47 INP bp1 gbp1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XP35 INP an1 gbp1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN48 gbp1 an1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN49 dn gan1 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN50 dn gan1 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN51 INN an1 gan1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XP36 INN bp1 gan1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN52 gan1 bp1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XN53 dn gbn1 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN54 dn gbn1 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN55 INN bn1 gbn1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XP37 INN ap1 gbn1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN56 gbn1 ap1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* weight 4, bit T2
+XSp4a selp4b T2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSp4b selp4b tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSp4c selp4b T2 selp4x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSp4d selp4x tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSp4e selp4 selp4b VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=4
+XSp4f selp4 selp4b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4
+XSn4a seln4b T2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSn4b seln4b TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSn4c seln4b T2 seln4x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSn4d seln4x TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSn4e seln4 seln4b VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=4
+XSn4f seln4 seln4b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4
+XUp4a dp INP srcp4 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=4
+XUp4b dp INN srcp4 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=4
+XUp4c srcp4 selp4 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
+XUn4a dn INN srcn4 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=4
+XUn4b dn INP srcn4 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=4
+XUn4c srcn4 seln4 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
 
-* weight 4 select
-XP38 ysn2 T2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XP39 ysn2 TS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN57 ysn2 T2 nys2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XN58 nys2 TS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XP40 xsn2 T2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XP41 xsn2 tsb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN59 xsn2 T2 nxs2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XN60 nxs2 tsb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XP42 bn2 ysn2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN61 bn2 ysn2 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-XP43 ap2 bn2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN62 ap2 bn2 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-XP44 bp2 xsn2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN63 bp2 xsn2 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-XP45 an2 bp2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN64 an2 bp2 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
+* weight 8, bit T3
+XSp8a selp8b T3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSp8b selp8b tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSp8c selp8b T3 selp8x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSp8d selp8x tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSp8e selp8 selp8b VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=8
+XSp8f selp8 selp8b VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=8
+XSn8a seln8b T3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSn8b seln8b TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSn8c seln8b T3 seln8x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSn8d seln8x TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSn8e seln8 seln8b VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=8
+XSn8f seln8 seln8b VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=8
+XUp8a dp INP srcp8 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=8
+XUp8b dp INN srcp8 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=8
+XUp8c srcp8 selp8 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8
+XUn8a dn INN srcn8 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=8
+XUn8b dn INP srcn8 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=8
+XUn8c srcn8 seln8 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8
 
-* weight 4 halves, gates switched to the input or to ground
-XN65 dp gap2 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN66 dp gap2 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN67 dp gap2 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN68 dp gap2 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN69 INP ap2 gap2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XP46 INP bn2 gap2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XN70 gap2 bn2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XN71 dp gbp2 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN72 dp gbp2 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN73 dp gbp2 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN74 dp gbp2 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN75 INP bp2 gbp2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XP47 INP an2 gbp2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XN76 gbp2 an2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XN77 dn gan2 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN78 dn gan2 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN79 dn gan2 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN80 dn gan2 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN81 INN an2 gan2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XP48 INN bp2 gan2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XN82 gan2 bp2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XN83 dn gbn2 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN84 dn gbn2 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN85 dn gbn2 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN86 dn gbn2 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN87 INN bn2 gbn2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XP49 INN ap2 gbn2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XN88 gbn2 ap2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-
-* weight 8 select
-XP50 ysn3 T3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XP51 ysn3 TS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN89 ysn3 T3 nys3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XN90 nys3 TS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XP52 xsn3 T3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XP53 xsn3 tsb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XN91 xsn3 T3 nxs3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XN92 nxs3 tsb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XP54 bn3 ysn3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN93 bn3 ysn3 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-XP55 ap3 bn3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN94 ap3 bn3 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-XP56 bp3 xsn3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN95 bp3 xsn3 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-XP57 an3 bp3 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN96 an3 bp3 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-
-* weight 8 halves, gates switched to the input or to ground
-XN97 dp gap3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN98 dp gap3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN99 dp gap3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN100 dp gap3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN101 dp gap3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN102 dp gap3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN103 dp gap3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN104 dp gap3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN105 INP ap3 gap3 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
-XP58 INP bn3 gap3 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN106 gap3 bn3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XN107 dp gbp3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN108 dp gbp3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN109 dp gbp3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN110 dp gbp3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN111 dp gbp3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN112 dp gbp3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN113 dp gbp3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN114 dp gbp3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN115 INP bp3 gbp3 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
-XP59 INP an3 gbp3 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN116 gbp3 an3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XN117 dn gan3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN118 dn gan3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN119 dn gan3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN120 dn gan3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN121 dn gan3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN122 dn gan3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN123 dn gan3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN124 dn gan3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN125 INN an3 gan3 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
-XP60 INN bp3 gan3 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN126 gan3 bp3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XN127 dn gbn3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN128 dn gbn3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN129 dn gbn3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN130 dn gbn3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN131 dn gbn3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN132 dn gbn3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN133 dn gbn3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN134 dn gbn3 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN135 INN bn3 gbn3 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
-XP61 INN ap3 gbn3 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-XN136 gbn3 ap3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-
-* weight 16 select
-XP62 ysn4 T4 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XP63 ysn4 TS VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XN137 ysn4 T4 nys4 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XN138 nys4 TS VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XP64 xsn4 T4 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XP65 xsn4 tsb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XN139 xsn4 T4 nxs4 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XN140 nxs4 tsb VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XP66 bn4 ysn4 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
-XN141 bn4 ysn4 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=1
-XP67 ap4 bn4 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
-XN142 ap4 bn4 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=1
-XP68 bp4 xsn4 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
-XN143 bp4 xsn4 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=1
-XP69 an4 bp4 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
-XN144 an4 bp4 VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=1
-
-* weight 16 halves, gates switched to the input or to ground
-XN145 dp gap4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN146 dp gap4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN147 dp gap4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN148 dp gap4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN149 dp gap4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN150 dp gap4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN151 dp gap4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN152 dp gap4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN153 dp gap4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN154 dp gap4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN155 dp gap4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN156 dp gap4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN157 dp gap4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN158 dp gap4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN159 dp gap4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN160 dp gap4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN161 INP ap4 gap4 VSS sg13_lv_nmos w=4.8u l=0.13u ng=1
-XP70 INP bn4 gap4 VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
-XN162 gap4 bn4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
-XN163 dp gbp4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN164 dp gbp4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN165 dp gbp4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN166 dp gbp4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN167 dp gbp4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN168 dp gbp4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN169 dp gbp4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN170 dp gbp4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN171 dp gbp4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN172 dp gbp4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN173 dp gbp4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN174 dp gbp4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN175 dp gbp4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN176 dp gbp4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN177 dp gbp4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN178 dp gbp4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN179 INP bp4 gbp4 VSS sg13_lv_nmos w=4.8u l=0.13u ng=1
-XP71 INP an4 gbp4 VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
-XN180 gbp4 an4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
-XN181 dn gan4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN182 dn gan4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN183 dn gan4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN184 dn gan4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN185 dn gan4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN186 dn gan4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN187 dn gan4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN188 dn gan4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN189 dn gan4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN190 dn gan4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN191 dn gan4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN192 dn gan4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN193 dn gan4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN194 dn gan4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN195 dn gan4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN196 dn gan4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN197 INN an4 gan4 VSS sg13_lv_nmos w=4.8u l=0.13u ng=1
-XP72 INN bp4 gan4 VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
-XN198 gan4 bp4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
-XN199 dn gbn4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN200 dn gbn4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN201 dn gbn4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN202 dn gbn4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN203 dn gbn4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN204 dn gbn4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN205 dn gbn4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN206 dn gbn4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN207 dn gbn4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN208 dn gbn4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN209 dn gbn4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN210 dn gbn4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN211 dn gbn4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN212 dn gbn4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN213 dn gbn4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN214 dn gbn4 tail VSS sg13_lv_nmos w=0.15u l=0.45u ng=1
-XN215 INN bn4 gbn4 VSS sg13_lv_nmos w=4.8u l=0.13u ng=1
-XP73 INN ap4 gbn4 VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
-XN216 gbn4 ap4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
+* weight 16, bit T4
+XSp16a selp16b T4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSp16b selp16b tsb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSp16c selp16b T4 selp16x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSp16d selp16x tsb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSp16e selp16 selp16b VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=16
+XSp16f selp16 selp16b VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16
+XSn16a seln16b T4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSn16b seln16b TS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSn16c seln16b T4 seln16x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSn16d seln16x TS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSn16e seln16 seln16b VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=16
+XSn16f seln16 seln16b VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16
+XUp16a dp INP srcp16 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=16
+XUp16b dp INN srcp16 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=16
+XUp16c srcp16 selp16 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
+XUn16a dn INN srcn16 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=16
+XUn16b dn INP srcn16 VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=16
+XUn16c srcn16 seln16 tail VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
 .ends

@@ -98,15 +98,15 @@ XRW0 rwln pd VDD VDD VSS timing_nand2
 XRW1 RWL rwln VDD VSS timing_inv wn=0.6u wp=1.2u
 Crwl RWL VSS 3f $ wire estimate
 
-* replica column, k = 3 pull-down cells
-* k = 3 rather than the 5 to 6 first estimated, because the sensed node carries about 85 fF at code 0
-* with the slice's wide input pair, and its slew is slower.
+* replica column, k = 6 pull-down cells
+* The sensed node carries about 61 fF at every code, so six cells end the wordline at a split
+* near 100 mV.
 XRC0 RBL RWL VDD VSS timing_pull
 XRC1 RBL RWL VDD VSS timing_pull
 XRC2 RBL RWL VDD VSS timing_pull
-XRC3 RBL VDD VSS timing_idle
-XRC4 RBL VDD VSS timing_idle
-XRC5 RBL VDD VSS timing_idle
+XRC3 RBL RWL VDD VSS timing_pull
+XRC4 RBL RWL VDD VSS timing_pull
+XRC5 RBL RWL VDD VSS timing_pull
 XRC6 RBL VDD VSS timing_idle
 XRC7 RBL VDD VSS timing_idle
 XRC8 RBL VDD VSS timing_idle
@@ -121,7 +121,13 @@ Crbl RBL VSS 8f $ wire estimate, bitline length
 
 * sensed node load
 XRM0 RBL VSS rsa VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ read mux copy, held on
-XRM1 VSS rsa VSS VSS sg13_lv_nmos w=10.0u l=0.26u ng=8 $ input and trim gates of one slice side
+* Copy of one slice input in reset at code 0: the pair's half with its drain and tail held high,
+* and the input's 62 trim unit gates, each with its partner on the other input and its source switch
+* off, so the unit's source floats as in the slice.
+XRM1 VDD rsa VDD VSS sg13_lv_nmos w=9.6u l=0.26u ng=8
+XRM2 VDD rsa rsu VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=62
+XRM3 VDD VDD rsu VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=62 $ partners, the other input near VDD
+XRM4 rsu VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=62
 Crsa rsa VSS 3f $ wire estimate, mux to slice
 
 * replica precharge

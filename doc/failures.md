@@ -218,3 +218,13 @@ These come from trial runs of the study decks (`benches/blocks/study`) at tt on 
 **The biased-tail slice's weights compress at high codes.** The slice with a constant-gm tail and trim tails of their own from a threshold-referenced cell (`benches/blocks/study/biased.spice`) held the step from code 0 to 1 at 1.53 to 1.82 mV over tt, ss and ff, but the step from 30 to 31 fell to 0.55 mV at ss and the step from 15 to 16 rose to 3.12 mV there, and the positive and negative codes did not agree. The likely cause is the size of the trim current, about a third of the tail's at code 31 at ss, which changes the integration that it is meant to unbalance; it was not confirmed by a run.
 
 **Two runs of one deck shared a log.** `scripts/run_block.sh` names the log after the deck and the corner, so a second run of the study deck at ss and ff truncated the logs that the first runs were still writing, and their tails were mixed. The figures of the first runs that had been read before are kept in the study's table; the rest were lost and the second runs were started again. The runner now takes a lock on the deck and corner and refuses a second run.
+
+## Second slice in the macro
+
+**The split doubled with the first replica.** With the second slice in place and the replica unchanged (three pull-down cells and a fixed gate load sized for the first slice's inputs), the read split 206 to 208 mV at tt at every code (`signoff sim signoff/arksense.toml read --corner tt`, 2026-12-26, schematic, pair 14.4 um), against the row's 180 mV. The slice input's load fell from 41 to 113 fF to about 28 fF, so the sensed node charged faster than the replica. The replica now carries a copy of one slice input and pulls down with six cells. The model bench then gave 130, 122 and 139 mV at code 0 at tt, ss and ff with the 14.4 um pair, and 138 mV at tt with the 9.6 um pair.
+
+**The range fell short at ss.** With the study's 14.4 um pair the offsets at codes +31 and -31 moved 26.5 and 26.8 mV from code 0 at ss, against 40 mV (model bench, 2026-12-26, schematic). Units widened to 0.24 um gave less (25.6 mV), as a unit's twin on the other input adds gain into its side as well as current. The pair is now 9.6 um, which gives 41.8 and 42.1 mV at ss.
+
+**A search without its end strobes misread the first strobe after a code change.** To save two strobes a search, the window's ends were checked only when no strobe had moved a bound. The first strobe after a trim code change then fell inside the window, and the floating sources of the units that the change had switched gave it a wrong decision. In a trim sweep at tt, three slices of one group came out at the window's lower end (55.24 mV where 57.7 and 60.1 mV were due), and a step of 1.16 mV sat beside one of 3.54 mV. The same groups with the end strobes first gave steps of 2.22 to 2.46 mV (a Strobes session on the trim bench's netlist at tt, 2026-12-26, schematic). The search checks both ends first again, so the two end strobes also flush a code change.
+
+**The drawn second slice has a large offset.** On the extracted core the offset at code 0 is 25.2 mV at tt, 19.6 mV at ss and 30.8 mV at ff, and the input gain of the strobe falls from 0.75 to 0.56 to 0.58 (`signoff run signoff/sense_core.toml`, 2026-12-26). The drawing does not mirror several matched nets. outp couples 5.7 fF to VDD against 3.1 fF for outn, and dp and dn couple unequally to the trim source nodes of the other side and to the tail (14.8 against 16.9 fF), because the rails of the shared bands are stacked by side rather than in mirror order (extraction read net by net). With that offset the range at code +31 passed the trim bench's search window of 120 mV at tt and ff, and the search failed. The window is now 200 mV a side. The fix of the drawing is to mirror those bands, and the macro stays on the schematic core until it is made.

@@ -130,3 +130,15 @@ Open after the study, for the slice in the macro:
 - The memory of the last decision (the off units' sources float) and the noise at codes +-31 have not been run.
 - The decision time at ss is above the plan's 0.5 ns, and the kick, 476 to 660 mV on the 14.4 um pair, is about twice the first slice's, which the read bench must show does not disturb the split.
 - A strobe costs about as many iterations as the first slice's (1,035 to 1,134 against 1,123 to 1,172), so the CPU budget must come from the plan's other levers.
+
+## Sense slice, second design: in the macro
+
+The macro now carries the chosen slice (`spice/sense_core.spice`), with three changes from the study's candidate.
+
+- The input pair is 9.6/0.26 um with eight fingers, not 14.4 um. With 14.4 um the range at ss was 26.5 mV a side against the row's 40 mV. Wider units (0.24 um) made it worse (25.6 mV), because a unit's twin on the other input adds as much gain into its side as the unit adds current (`doc/attempts/trim_range_1.md`). The 9.6 um pair gives 41.8 mV at ss and 78.7 mV at tt, so the step at tt moves up to about 2.5 mV and at ff to about 3.9 mV.
+- Trim weight W is one kit device line with m=W rather than W instances. The kit scales its threshold and mobility mismatch by 1/sqrt(m), as for W separate units, and draws the 4 nm width error once for the weight, which errs on the wide side for a 0.15 um unit. The drawn core has W separate units on one source net, which LVS combines. A slice has 131 devices against the first slice's 290, and the core 535 against about 1,160.
+- One threshold-referenced bias cell serves the four tail sources.
+
+The replica follows the slice. Its sensed node carries a copy of one slice input in reset at code 0 (the pair's half with its drain and tail held high, and the input's 62 unit gates with their partners and open source switches) in place of the fixed gate load of the first slice, and the replica column pulls down with six cells instead of three. The sensed node now carries 56 fF at every code, and the model's split at code 0 is 138 mV at tt, from the model bench of 2026-12-26 on the schematic. The read bench gives 112 to 114 mV at tt, 97 to 100 mV at ss and 130 to 131 mV at ff over codes 0, +31 and -31, and access of 1.39, 2.17 and 1.07 ns (`signoff sim signoff/arksense.toml read` at each corner, 2026-12-26, schematic). The copy sits in the timing block, not inside the drawn core, so extraction does not load both alike yet.
+
+The pattern and address decks allow twice ngspice's default truncation error (trtol 14), since they judge logic levels only; the read bench keeps its relative tolerance of 1e-4 and the default truncation error. A search that checked its window's ends only when no strobe had moved a bound was tried and dropped, because the end strobes also flush a change of the trim code (design failures, Second slice in the macro). The trim bench's wide window is 200 mV a side, for the drawn core's offset.
