@@ -239,13 +239,12 @@ schematic simulation.
        the gate-switched step depends on that (9 mV a code held, 1.8 mV floating), so the code found in
        trim mode need not cancel the offset that a read sees.
      - Serious
-     - Not fixed yet: the second design of the slice measures the trimmed offset in read conditions and
-       holds the flip points of trim strobes and reads at code 0 within 0.3 mV by a row of the project's
-       own. Until then the trimmed offset is measured in the strobe deck. In the slice study (changes to
-       the plan, "Sense slice, second design: trims compared"), the held and floating flips of the chosen
-       slice part with the code, by up to 0.45 mV at code +31 at tt, 0.23 mV at ss and 0.28 mV at ff
-       (``slice_source_biased_wide.sp``, schematic), so its trim strobe's hold must end at SAE.
-     - ``offset_trimmed`` (strobe deck, pending with ``trim_step``)
+     - Not closed. In the macro's trim mode the array precharge stays on and holds both inputs through
+       the read mux until SAE rises and turns the mux off, so the hold ends at SAE (control and colmux
+       netlists, read). The trim and offset benches strobe with the inputs floating from 0.5 ns before
+       SAE, as a read does. The row on the flip of trim strobes less reads at code 0 within 0.3 mV is
+       not built (``trim_read_flip`` in the pending list).
+     - ``offset_trimmed`` (strobe deck); ``trim_read_flip`` (pending, not built)
    * - F13
      - SAE's driver (1.5/3.0 um) drives about 110 fF of gates and 144 fF of drawn wiring, so SAE rises in
        0.75 ns at ss and access on the drawn core reaches 3.47 to 3.95 ns against 3.5 ns.
@@ -257,30 +256,29 @@ schematic simulation.
      - The 16/0.5 um latch switches about 1.5 pF a read, read power is 0.299 mW against 0.3 mW on the
        schematic and 0.395 mW on the drawn core, and a slice decides 0.54 to 1.06 ns after SAE.
      - Serious
-     - Not fixed yet in the macro. The slice study swept the latch on the source-switched trim: the
-       3/0.13 um latch gave an untrimmed sigma of 6.12 mV over 120 values at tt and the 6/0.26 um latch
-       4.10 mV on a tail switch and 3.70 mV on the chosen threshold-referenced tail, which decides in
-       0.68 ns at ss with 2 mV (the plan's 0.5 ns is missed by every size). The chosen slice switches
-       about 150 fF a strobe at tt against 333 fF for the first slice (``slice_source_biased_wide.sp`` and
-       ``scripts/slice_sigma.py``, schematic). The slice goes into the macro with part 2 of the second design.
-     - ``read_power``; ``offset_sigma``; ``corner_crossings`` in the pending list
+     - Fixed in the macro: the second slice's latch NMOS is 6/0.26 um, read power is 0.237 mW at tt
+       (power bench, 2026-12-26, schematic), and a slice decides 0.37, 0.59 and 0.30 ns after SAE with
+       5 mV at tt, ss and ff (strobe bench, 2026-12-26, schematic). The decision at ss is still above the
+       plan's 0.35 ns (``corner_crossings``).
+     - ``read_power``; ``strobe_decisions``; ``corner_crossings`` in the pending list
    * - F15
      - The replica's XRM1 (10/0.26 um NMOS, about 49 fF) copies neither the size nor the bias of the sensed
        node (85 fF on the schematic, 86 to 191 fF drawn over the code).
      - Serious
-     - Not fixed yet: a copy of one slice input drawn inside the core comes with the second slice. The
-       model's bench measures the sensed capacitance at codes -31, 0 and +31 from the slew of the sensed
-       node, so the model follows the code while the replica does not.
+     - Partly fixed: the replica's sensed node carries a copy of one slice input's devices in reset at
+       code 0 (the pair's half and the input's 62 unit gates), and the replica pulls down with six cells.
+       The read split is 97 to 131 mV over tt, ss and ff at codes 0, +31 and -31 (read bench,
+       2026-12-26, schematic). The copy sits in the timing block, not in the drawn core.
      - ``bitline_split`` at codes 0 and +-31; ``model_split``; ``replica_input_copy`` in the pending list
    * - F16
      - A weight turning on switches 16 to 22 fF of gate net onto an input, and with the 0.6 um input
        precharge the strobe bench at tt gave 4 wrong decisions of 24 after a sign change at full code.
      - Serious
-     - Not fixed yet: the schematic keeps the 0.6 um input precharge, which gives no wrong decision on the
-       schematic core, and the trial runs on the drawn core needed 2.4 um. A trim whose input load never
-       switches comes with the second slice: the chosen source-switched slice's input load moves by at
-       most 0.07 % over the code in the slice study.
-     - ``strobe_decisions`` (tt, ss and ff, schematic); ``core_extracted_in_macro`` in the pending list
+     - Fixed: the second slice's units keep their gates on the inputs and switch in their sources, so no
+       gate net switches onto an input. Input load moves by 0.003 to 0.044 % over codes 0, +31 and -31
+       on the drawn core (``signoff run signoff/sense_core.toml``, 2026-12-26), and the strobe bench
+       gives no wrong decision at tt, ss and ff on the schematic.
+     - ``input_load`` (drawn core); ``strobe_decisions``
    * - F17
      - The offset bench prints slice 0's offset as offset_mv and the others under other names, so
        offset_sigma judges 30 values of slice 0 only (3.45 mV, where all four slices pool to 4.6 mV on
@@ -390,9 +388,9 @@ schematic simulation.
    * - S5
      - The source of an off trim unit floats, so it can carry the last decision into the next strobe.
      - Moderate
-     - Not measured yet: the offset after a decided 1 and a decided 0 at 100 MHz is a row for the slice in
-       the macro, at codes 0 and +-31.
-     - Open: ``slice_memory`` with the slice in the macro
+     - Measured at code 0 only: the offsets after a decided 1 and a decided 0 differ by 0.0003 step at
+       tt (trim bench, 2026-12-26, schematic, 14.4 um pair). Codes +-31 are not run.
+     - ``slice_memory`` at tt, ss and ff
    * - S6
      - A ratio trim's step follows the corner while the offset it cancels does not, so a code found at tt
        leaves several millivolts at ss or ff.
@@ -404,23 +402,24 @@ schematic simulation.
      - The second slice saves little simulation time: 1,035 to 1,134 Newton iterations a strobe against
        1,123 to 1,172 for the first slice, with 286 devices and a bias cell of 11 against 304.
      - Moderate
-     - The study says so, and the CPU budget rests on the other levers of the plan.
+     - In the macro, each trim weight is one device line with the kit's multiplier, so the core has 535
+       devices against about 1,160 and a strobe costs 5.8 CPU-s against 9.5. The CI run of commit f694e0e
+       took 480 CPU-minutes against 701 for the first slice, still above the plan's 320.
      - ``cpu_budget`` (pending)
    * - S8
      - The chosen slice decides in 0.68 ns at ss with 2 mV, above the plan's 0.5 ns and the access table's
        0.35 ns.
      - Minor
-     - Access at ss still has margin (2.45 to 2.65 ns on the schematic core against 3.5 ns); the read bench
-       takes the decision time at the far slice with the slice in the macro.
-     - ``access_time``; ``corner_crossings`` (pending)
+     - Kept: with 5 mV a slice decides 0.59 ns after SAE at ss on the schematic, and access at ss is
+       2.00 to 2.17 ns (read bench, 2026-12-26), inside 3.5 ns and the stretch row's 2.5 ns.
+     - ``access_time``; ``access_time_slow``; ``corner_crossings`` (pending)
    * - S9
      - Four slices of about 150 fF and 81 fF of SAE each, with the bias cell, take about 0.15 mW at tt,
        above the plan's 50 uW line for the sense amplifiers.
      - Minor
-     - The whole read is estimated near 0.21 mW at tt (the first cut's 0.299 mW with the first slice's
-       share of the study's switched charge replaced), within the plan's 0.25 mW; the read's power table of
-       switched capacitance comes with the slice in the macro.
-     - ``read_power`` with the slice in the macro
+     - Measured: the read takes 0.237 mW at tt with the second slice (power bench, 2026-12-26,
+       schematic), against 0.299 mW with the first.
+     - ``read_power``
    * - S10
      - At codes +-31 the 9.3 um of units on one side add drain noise with no gain, about 15 % more noise.
      - Minor
@@ -432,14 +431,17 @@ schematic simulation.
        the slices at ff.
      - Serious
      - Not fixed: no trim of the study holds the step over the corners, and the range is a row that the first
-       slice met, so the range was kept and trim_step and offset_trimmed stay in the pending list.
+       slice met, so the range was kept and trim_step and offset_trimmed stay in the pending list. Confirmed
+       in the CI run of commit f694e0e: steps of 2.06 to 2.87 mV at tt and 3.44 to 4.48 mV at ff, and an
+       offset after trim up to 3.06 mV at tt and 4.15 mV at ff (7 of 20 values above 3 mV there).
      - ``trim_step``, ``offset_trimmed`` (pending)
    * - P2
      - At ff the range (about 120 mV a side) approaches the split, so a read of the bit that a code of +31 or
        -31 opposes sees the split less the range.
      - Serious
      - The read bench reads both data values at codes 0, +31 and -31 at every corner and fails a wrong or
-       missing Q.
+       missing Q. On the schematic the range at ff is 121 mV a side and the split 130 to 131 mV at every
+       code, and every read is right (CI run of commit f694e0e); the margin is small.
      - ``read`` at ff (access_ns and split_mv at codes 0 and +-31)
    * - P3
      - The replica's copy of a slice input sits in the timing block, so extraction adds wiring to the real

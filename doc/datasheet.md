@@ -39,9 +39,15 @@ They come from `make pins` (`scripts/pin_timing.py`, run on 2026-12-26), a bisec
 
 CE, WE, TRIM_EN, A and D pass through latches that are transparent while CLK is low and the dummy wordline is low. They close at the rising edge of CLK and open again only after the accessed row has closed, so the inputs of the next cycle can be applied 0.3 ns after the rising edge. Setup and hold are to the rising edge.
 
-In a read, the rising edge releases the precharge, the decoder raises one wordline, and the replica column discharges its bitline through three replica cells. When the replica bitline crosses the detector's threshold, SAE rises, the read mux turns off and every wordline ends. The slices resolve and their SR latches drive Q. Precharge returns once CLK and the dummy wordline are both low.
+In a read, the rising edge releases the precharge, the decoder raises one wordline, and the replica column discharges its bitline through six replica cells. When the replica bitline crosses the detector's threshold, SAE rises, the read mux turns off and every wordline ends. The slices resolve and their SR latches drive Q. Precharge returns once CLK and the dummy wordline are both low.
 
 In a write, SAE is suppressed and Q holds the last read. The write drivers pull the selected bitlines low, and the wordline ends when CLK falls, so a write has about half a cycle.
+
+### Sense amplifiers
+
+Each of the four slices is a StrongARM latch. Its input pair is 9.6/0.26 um, its latch NMOS 6/0.26 um and its latch PMOS 3/0.13 um, and its tail switch sits on a current source of 144 fingers of 0.3/0.26 um, biased from one threshold-referenced cell for the whole core (about 0.4 mA a slice while SAE is high at tt). SAE low resets and equalizes the latch, the pair's drains and the tail.
+
+The trim adds current to one side of the latch. A unit is one 0.15/0.26 um device on each input, both draining into the same side, and a 0.15/0.13 um switch in their common source that the code closes. Weight W has W units, and the magnitude bits select weights 1, 2, 4, 8 and 16 on the side that the sign bit names, so 31 units a side give the codes -31 to +31. The unit's gates never leave their inputs, so the load of each slice input does not move with the code (0.003 to 0.044 % over codes 0, +31 and -31 on the drawn core).
 
 ## Trim mode
 
@@ -81,29 +87,28 @@ The controller was taken through the kit's stock OpenROAD flow for sg13g2_stdcel
 
 ## Results
 
-All figures below come from the CI run of commit bb2f739 recorded in `doc/signoff_run.md`, at the corners of the lock: tt (1.20 V, 27 C), ss (1.08 V, -20 C, passives wcs) and ff (1.32 V, 100 C, passives bcs).
+All figures below come from the CI run of commit f694e0e recorded in `doc/signoff_run.md`, at the corners of the lock: tt (1.20 V, 27 C), ss (1.08 V, -20 C, passives wcs) and ff (1.32 V, 100 C, passives bcs).
 
 | Figure | Source | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
-| Access time, CLK to Q at VDD/2 (ns) | schematic | 1.61 to 1.85 | 2.44 to 2.65 | 1.28 to 1.58 | at most 3.5 (stretch 2.5 at ss, missed) |
-| Bitline split at SAE, trim code 0 (mV) | schematic | 107 to 108 | 92 to 93 | 126 to 127 | 60 to 180 |
-| Bitline split at SAE, codes +31 and -31 (mV) | schematic | 90 to 158 | 78 to 135 | 102 to 190 | 60 to 180, missed at ff |
+| Access time, CLK to Q at VDD/2 (ns) | schematic | 1.28 to 1.39 | 2.00 to 2.17 | 0.99 to 1.07 | at most 3.5 (stretch 2.5 at ss, met) |
+| Bitline split at SAE, trim codes 0, +31 and -31 (mV) | schematic | 112 to 114 | 97 to 100 | 130 to 131 | 60 to 180 |
 | Bit errors, checkerboard and inverse, every cell | schematic | 0 | 0 | 0 | 0 |
-| Power in continuous reads at 100 MHz (mW) | schematic | 0.299 | | | at most 0.3 at tt |
-| Trim range on each side (mV) | schematic | 71.6 | 44.1 | 100.0 | at least 40 |
-| Trim step (mV) | schematic | 1.75 to 2.51 | 0.99 to 1.59 | 2.56 to 3.49 | 1.3 to 2.5, missed at every corner |
-| Untrimmed offset sigma, four slices, 30 samples (mV) | schematic | 3.84 | | | stretch, at most 6; `scripts/offset_sigma.py` over the 120 values of the logs of the CI run of commit a796dba, since signoff judges one value a sample |
-| Offset after trim, codes found at that corner, worse of after a 1 and after a 0 (mV) | schematic | at most 2.12 | at most 1.49 | at most 3.37 | at most 3, missed at ff |
-| Offset after a 1 less offset after a 0, code 0, 100 MHz strobes (steps) | schematic | at most 0.017 | at most 0.014 | at most 0.018 | at most 0.3, a row of the project's own |
-| Noise of the integration phase, estimate from .noise (mV rms) | schematic | 0.217 | | | at most 1 at tt |
-| Model split against transistors, largest error (%) | model and schematic | 7.86 | 4.72 | 8.99 | at most 12 |
-| Model split at code 0 (mV) | model | 120.7 | 108.5 | 135.7 | 60 to 180, a row of the project's own |
+| Power in continuous reads at 100 MHz (mW) | schematic | 0.237 | | | at most 0.3 at tt |
+| Trim range on each side (mV) | schematic | 78.8 to 79.0 | 42.0 to 42.1 | 121.0 to 121.1 | at least 40 |
+| Trim step (mV) | schematic | 2.06 to 2.87 | 0.89 to 1.55 | 3.44 to 4.48 | 1.3 to 2.5, missed at every corner |
+| Untrimmed offset sigma, four slices, 30 samples (mV) | schematic | 4.64 | | | stretch, at most 6; `scripts/offset_sigma.py` over the 120 values of the run's logs, since signoff judges one value a sample |
+| Offset after trim, codes found at that corner, worse of after a 1 and after a 0 (mV) | schematic | at most 3.06 | at most 1.16 | at most 4.15 | at most 3, missed at tt and ff |
+| Offset after a 1 less offset after a 0, code 0, 100 MHz strobes (steps) | schematic | at most 0.004 | at most 0.034 | at most 0.006 | at most 0.3, a row of the project's own |
+| Noise of the integration phase, estimate from .noise (mV rms) | schematic | 0.298 | | | at most 1 at tt |
+| Model split against transistors, largest error (%) | model and schematic | 2.25 | 1.43 | 3.39 | at most 12 |
+| Model split at code 0 (mV) | model | 137.6 | 129.4 | 146.6 | 60 to 180, a row of the project's own |
 | Controller testbench around the model, failed cases | logic simulation | 0 of 12 | | | 0 |
 | Controller outputs unknown after reset | logic simulation | 0 | | | 0 |
 | Controller routing violations | OpenROAD flow | 0 | | | 0 |
 | Controller setup and hold slack, slow and fast corners with 5 % derate (ns) | OpenROAD flow | 0.290 and 0.157 | | | at least 0 |
 
-The split at a nonzero trim code differs between the two data values, because the trim halves switched to one input load that side of the slice more than the other. The offset after trim at ff misses in two slices of twenty (3.37 and 3.23 mV, in samples 2 and 4), because the residual lies anywhere up to one step and the step at ff reaches 3.49 mV. The controller's flow figures are the worst of its slow and fast corners. It takes 304 cells (5,036 um2 after synthesis, 5,848 um2 placed at 50 % density).
+The split no longer moves with the trim code, since a trim unit's gates stay on their inputs at every code. The trim step follows the corner, so the offset after trim, which lies anywhere up to one step, passes 3 mV in one slice of twenty at tt and seven of twenty at ff. The controller's flow figures are the worst of its slow and fast corners. It takes 304 cells (5,036 um2 after synthesis, 5,848 um2 placed at 50 % density).
 
 ![Read of row 15 at tt](read_tt.png)
 
@@ -113,24 +118,24 @@ The split at a nonzero trim code differs between the two data values, because th
 
 ![Split over corners and codes](split_corners.png)
 
-The plots are drawn by `make plots` from the same CI run (schematic). The offset histogram before trim holds all four slices of the 30 samples at tt, and after trim the worse of the offsets after a 1 and after a 0 of each slice in the five samples at each corner, with the code that `trim_ctrl` found there. The split plot holds every slice of every read of the read bench.
+The plots are drawn by `scripts/plots.py` (`make plots`) from the same CI run (schematic). The offset histogram before trim holds all four slices of the 30 samples at tt, and after trim the worse of the offsets after a 1 and after a 0 of each slice in the five samples at each corner, with the code that `trim_ctrl` found there. The split plot holds every slice of every read of the read bench.
 
 ### Drawn sense core
 
 ![Sense core layout](sense_core_layout.png)
 
-The core holds four slices in 143.33 by 257.93 um (36,969 um2). Each slice has its input pair between two trim rows, each trim row with its own switch rows beside it, the latch, reset and output rows above, and the select logic at the top edge. The inputs enter from the bottom edge and SO leaves at the top. The figures below come from the core's configuration in the CI run of commit bb2f739, on the layout script of this release, which passed the core's DRC, LVS and extraction (`signoff run signoff/sense_core.toml` of 2026-12-25 gave the same figures). They are from the extracted core, with the colmux as a schematic, and the macro's own figures above still come from the schematic core.
+The core holds four slices side by side and the bias cell in a strip across the top, in 107.29 by 113.71 um (12,200 um2). From the bottom, each slice has its tail current source in four rows of 36 fingers, the tail switch, the input pair in two rows (A B A B over B A B A, with dummies), four trim rows whose weights of 2 and more are split about the pair's axis, the interdigitated latch NMOS, a PMOS row with the reset devices about the latch PMOS, and the output, SR latch and select logic at the top. The figures below come from the core's configuration in the same CI run, whose DRC, LVS and extraction passed. They are from the extracted core, with the colmux as a schematic, and the macro's own figures above still come from the schematic core.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| Load of a slice input in reset at 10 MHz, codes 0, +31 and -31 (fF) | 87 to 190 | 87 to 191 | 86 to 190 | spread at most 5 %, missed: 118.8 to 119.6 % |
-| Trim range on each side (mV) | 72.9 to 73.9 | 45.2 to 46.1 | 105.0 to 106.3 | at least 40 |
-| Offset at code 0, no mismatch (mV) | -0.26 to -0.25 | -0.66 to -0.61 | 0.37 | none |
-| Input gain at code 0, strobe search | 0.366 | 0.379 | 0.354 | none |
-| Largest distance from N+ outside NWell to a substrate tie (um) | 12.515 | | | at most 20 |
+| Load of a slice input in reset at 10 MHz, code 0, SA_P and SA_N (fF) | 53.4 and 51.9 | 53.2 and 51.7 | 53.6 and 52.1 | spread over codes 0, +31 and -31 at most 5 %, met: 0.003 to 0.044 % |
+| Trim range from code 0 to -31 and to +31 (mV) | 79.4 and 98.3 | 44.4 and 53.8 | 122.1 and 152.9 | at least 40 |
+| Offset at code 0, no mismatch (mV) | 25.1 | 19.6 | 30.6 | none |
+| Input gain at code 0, strobe search | 0.566 | 0.576 | 0.557 | none |
+| Largest distance from N+ outside NWell to a substrate tie (um) | 13.925 | | | at most 20 |
 | Smallest margin beside a wide line, Metal1 to TopMetal2 (um) | 0.16 | | | at least 0 |
 
-Wiring on the extracted core of that run, slice 0: dp 50.2 fF and dn 46.8 fF, outp 28.6 fF and outn 29.0 fF, the tail 61.5 fF, SA_P and SA_N 48.8 and 49.0 fF, SO 8.6 fF, and SAE 144 fF over the four slices. In trial runs of the macro's benches with the drawing of commit 285ed56 (`signoff/pending`, core_extracted_in_macro), reads at tt meet access and split, but the read power at tt is 0.391 mW against 0.3 mW, access at ss reaches 3.95 ns against 3.5 ns, and reads at codes +31 and -31 end wrong at ff, so the macro's rows stay on the schematic core.
+The offset of 20 to 31 mV at code 0 comes from matched nets that the drawing does not mirror yet (`doc/failures.md`, Second slice in the macro), and it takes a third to a half of one side's range. Until the drawing is mirrored, the macro's rows stay on the schematic core.
 
 The layout figures are distances in the drawing and do not move with the corner.
 
@@ -144,41 +149,39 @@ where t_replica is the replica delay from wordline to SAE and C_S(code) is the c
 
 The model bench (`benches/model.py`) takes these parameters at each corner from block decks simulated in the same run: the read current from the array deck, t_replica from the first cycle of the timing deck, C_S from the slew of the sensed node in two reads of the colmux and sense core with the slices at codes 0, +31, -31 and 0, the offset line from a strobe search at codes 0, +31, -31 and 16, and the noise from the noise bench. It then reads the model and a transistor netlist of the read path (decoder, array, timing, colmux and sense core) at the same codes, with opposite data in the two reads, and compares every split. The model's own figures are printed beside the comparison, so a change of the split can be traced to the current, the capacitance or the delay.
 
-The model's parameters and its splits against the transistors, from the model bench of the CI run of commit bb2f739 (`doc/signoff_run.md`). The parameters come from block decks on the schematic netlists, and the transistor splits from the schematic read path.
+The model's parameters and its splits against the transistors, from the model bench of the CI run of commit f694e0e (`doc/signoff_run.md`). The parameters come from block decks on the schematic netlists, and the transistor splits from the schematic read path.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Read current of a cell, I_read (uA) | 23.91 | 15.60 | 28.97 |
-| Replica delay, wordline to SAE, t_replica (ns) | 0.561 | 0.772 | 0.516 |
-| C_S of SA_P at codes -31, 0 and +31, SA_N its mirror image within 0.1 fF (fF) | 81.3, 111.1, 133.7 | 80.3, 110.9, 135.4 | 79.0, 110.1, 136.8 |
-| Offset at codes -31, 0 and +31 (mV) | -71.7, -0.1, 71.8 | -44.0, -0.1, 44.2 | -99.4, -0.1, 99.6 |
-| Offset at code 16, line less search (mV) | -0.17 | -0.19 | -1.14 |
-| Noise sigma (mV rms) | 0.217 | 0.175 | 0.284 |
-| Split at code 0, model (mV) | 120.7 | 108.5 | 135.7 |
-| Split at code 0, transistors (mV) | 119.6 to 120.3 | 105.4 to 106.2 | 136.5 to 136.8 |
-| Split at codes +31 and -31, model (mV) | 100.3 and 165.0 | 88.9 and 149.9 | 109.2 and 189.2 |
-| Split at codes +31 and -31, transistors (mV) | 97.7 to 98.2 and 178.1 to 179.0 | 85.9 to 86.5 and 156.0 to 157.3 | 107.7 to 107.9 and 207.5 to 207.8 |
-| Largest error of the model's split (%) | 7.86 | 4.72 | 8.99 |
+| Replica delay, wordline to SAE, t_replica (ns) | 0.324 | 0.461 | 0.283 |
+| C_S of SA_P and SA_N over codes -31, 0 and +31 (fF) | 56.36 to 56.38 | 55.49 to 55.53 | 55.81 to 55.86 |
+| Offset at codes -31, 0 and +31 (mV) | -78.6, -0.0, 78.9 | -41.8, -0.0, 42.2 | -121.2, -0.1, 121.0 |
+| Offset at code 16, line less search (mV) | -2.29 | -1.45 | -3.88 |
+| Noise sigma (mV rms) | 0.298 | 0.219 | 0.410 |
+| Split at codes 0, +31 and -31, model (mV) | 137.6 to 137.6 | 129.4 to 129.5 | 146.5 to 146.6 |
+| Split at codes 0, +31 and -31, transistors (mV) | 140.2 to 140.8 | 127.6 to 128.9 | 151.5 to 151.8 |
+| Largest error of the model's split (%) | 2.25 | 1.43 | 3.39 |
 
-The row model_split (at most 12 %) is met at every corner. The largest errors are on the lightly loaded side at a full-scale code (C_S near 80 fF), where the transistors split 4 to 9 % more than the model. The code-0 split is within 3 % at every corner.
+The row model_split (at most 12 %) is met at every corner. The sensed capacitance no longer moves with the code, so the model and the transistors agree within 3.4 % at every code. The offset at code 16 lies 1.5 to 3.9 mV below the straight line through codes -31, 0 and +31, so the weights are not exactly binary.
 
-The planted replica-count fault (`tests/faults/replica_count.patch`, two of the replica's three pull-down cells idle) moves the model through its replica delay. In the faults check of the same CI run, the model bench on the patched copy gave a replica delay of 1.44, 1.93 and 1.36 ns and a split at code 0 of 311, 271 and 359 mV at tt, ss and ff, where the design gives 0.56, 0.77 and 0.52 ns and 121, 109 and 136 mV, so model_split_code0 (60 to 180 mV) catches it at every corner.
+The planted replica-count fault (`tests/faults/replica_count.patch`, three of the replica's six pull-down cells idle) moves the model through its replica delay. In the faults check of the same CI run, the model bench on the patched copy gave a replica delay of 0.50, 0.70 and 0.45 ns and a split at code 0 of 211, 196 and 232 mV at tt, ss and ff, where the design gives 0.32, 0.46 and 0.28 ns and 138, 129 and 147 mV, so model_split_code0 (60 to 180 mV) catches it at every corner.
 
 ## Drift of a code found at typical
 
-A fused part is trimmed once, at whatever condition the test runs at, and then used over the whole range. `make drift` takes each sample's codes found by `trim_ctrl` at tt in a CI run and applies them at ss and ff with the same mismatch draw, strobing at 100 MHz as a read does. The offsets, in mV, come from `scripts/trim_drift.py` (the script of `make drift`) run on the build folder of the CI run of commit 2cfefa6 (schematic):
+A fused part is trimmed once, at whatever condition the test runs at, and then used over the whole range. `make drift` takes each sample's codes found by `trim_ctrl` at tt in a CI run and applies them at ss and ff with the same mismatch draw, strobing at 100 MHz as a read does. The offsets, in mV, come from `scripts/trim_drift.py` (the script of `make drift`) run on the build folder of the CI run of commit f694e0e (schematic):
 
 | Corner | Sample | Codes found at tt | Offset |
 |---|---|---|---|
-| ss | 1 | -2, 1, 0, 0 | -0.07, -0.50, 1.55, -2.30 |
-| ss | 2 | -1, 1, 0, 0 | 0.56, 1.69, -0.78, 1.34 |
-| ss | 3 | 0, 0, -4, 0 | -0.83, 0.94, 2.17, 2.33 |
-| ss | 4 | 0, 0, -3, 1 | -0.09, -1.48, 0.54, 1.10 |
-| ss | 5 | 0, 1, 1, -2 | -0.23, 0.89, -1.08, -0.40 |
-| ff | 1 | -2, 1, 0, 0 | 1.14, -2.77, 0.98, 1.77 |
-| ff | 2 | -1, 1, 0, 0 | 4.46, -3.84, -5.04, -3.41 |
-| ff | 3 | 0, 0, -4, 0 | 1.33, 0.78, 4.16, 1.14 |
-| ff | 4 | 0, 0, -3, 1 | 3.20, -2.96, 6.73, -4.76 |
-| ff | 5 | 0, 1, 1, -2 | 1.19, -2.18, 2.48, 1.76 |
+| ss | 1 | 0, -1, -2, 0 | 0.56, 0.84, 1.47, -1.66 |
+| ss | 2 | -1, 1, 0, 0 | 1.56, -2.46, 1.10, 0.79 |
+| ss | 3 | 3, 0, 0, 1 | -1.54, 1.57, -0.84, -3.10 |
+| ss | 4 | 1, 0, 3, 0 | -0.85, -1.83, -1.36, 0.26 |
+| ss | 5 | 1, -1, 5, 0 | -0.71, 4.08, -4.50, 1.98 |
+| ff | 1 | 0, -1, -2, 0 | -3.26, 2.79, 3.56, 3.29 |
+| ff | 2 | -1, 1, 0, 0 | -2.05, -3.40, 1.09, -2.39 |
+| ff | 3 | 3, 0, 0, 1 | 0.76, 1.66, 1.78, -0.81 |
+| ff | 4 | 1, 0, 3, 0 | -2.87, -1.65, -2.75, -4.14 |
+| ff | 5 | 1, -1, 5, 0 | -0.16, 1.46, 4.09, 3.92 |
 
-The largest offset is 2.33 mV at ss and 6.73 mV at ff, against the 3 mV row for a code found at the corner itself. The codes found at tt are small (-4 to +1). At ff the untrimmed offset moves with the corner, and each code is worth a larger step there (2.56 to 3.49 mV, against 1.75 to 2.51 mV at tt), so a part trimmed at typical stays within the trimmed-offset row at ss but not at ff in these five samples. Codes found at the corner itself come closer (offset after trim in the results above), so run `trim_ctrl` at the operating condition, at power-up.
+The largest offset is 4.50 mV at ss and 4.14 mV at ff, against the 3 mV row for a code found at the corner itself. The step at tt (2.06 to 2.87 mV) is worth less at ss and more at ff, so a code of 5 found at tt leaves several millivolts at either corner, and the untrimmed offset moves with the corner as well. Codes found at the corner itself come closer (offset after trim in the results above), so run `trim_ctrl` at the operating condition, at power-up.

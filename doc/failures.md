@@ -227,4 +227,4 @@ These come from trial runs of the study decks (`benches/blocks/study`) at tt on 
 
 **A search without its end strobes misread the first strobe after a code change.** To save two strobes a search, the window's ends were checked only when no strobe had moved a bound. The first strobe after a trim code change then fell inside the window, and the floating sources of the units that the change had switched gave it a wrong decision. In a trim sweep at tt, three slices of one group came out at the window's lower end (55.24 mV where 57.7 and 60.1 mV were due), and a step of 1.16 mV sat beside one of 3.54 mV. The same groups with the end strobes first gave steps of 2.22 to 2.46 mV (a Strobes session on the trim bench's netlist at tt, 2026-12-26, schematic). The search checks both ends first again, so the two end strobes also flush a code change.
 
-**The drawn second slice has a large offset.** On the extracted core the offset at code 0 is 25.2 mV at tt, 19.6 mV at ss and 30.8 mV at ff, and the input gain of the strobe falls from 0.75 to 0.56 to 0.58 (`signoff run signoff/sense_core.toml`, 2026-12-26). The drawing does not mirror several matched nets. outp couples 5.7 fF to VDD against 3.1 fF for outn, and dp and dn couple unequally to the trim source nodes of the other side and to the tail (14.8 against 16.9 fF), because the rails of the shared bands are stacked by side rather than in mirror order (extraction read net by net). With that offset the range at code +31 passed the trim bench's search window of 120 mV at tt and ff, and the search failed. The window is now 200 mV a side. The fix of the drawing is to mirror those bands, and the macro stays on the schematic core until it is made.
+**The drawn second slice has a large offset.** On the extracted core the offset at code 0 is 25.2 mV at tt, 19.6 mV at ss and 30.8 mV at ff, and the input gain of the strobe falls from 0.75 to 0.56 to 0.58 (`signoff run signoff/sense_core.toml`, 2026-12-26). The drawing does not mirror several matched nets. outp couples 5.7 fF to VDD against 3.1 fF for outn, and dp and dn couple unequally to the trim source nodes of the other side and to the tail (14.8 against 16.9 fF), because the rails of the shared bands are stacked by side rather than in mirror order (the extracted netlist read net by net, on the drawing with the study's 14.4 um pair). With that offset the range at code +31 passed the trim bench's search window of 120 mV at tt and ff, and the search failed. The window is now 200 mV a side. The fix of the drawing is to mirror those bands, and the macro stays on the schematic core until it is made.
