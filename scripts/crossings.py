@@ -122,8 +122,8 @@ def report(decks, corners, table, logs, today, commit, dirty):
              "Each block's shortest deck in `benches/blocks` runs once at the corners below, which cross the "
              "specification's supply and temperature ranges and set the kit's resistors and MIM capacitors against "
              "the transistors. Every figure comes from ngspice on the schematic netlists in `spice/` with their "
-             "estimated wire loads. None comes from an extracted layout or the model. The design uses none of the "
-             "kit's resistors or capacitors, so tt_wcs and tt_bcs repeat tt and show that the passive sections load.", "",
+             "estimated wire loads. None comes from an extracted layout or the model. The design's only kit resistor "
+             "is the rppd of the sense core's tail bias, so tt_wcs and tt_bcs move the tail current and nothing else.", "",
              "| Corner | Transistors | VDD (V) | Temperature (C) | Resistors and capacitors |", "|---|---|---|---|---|"]
     for corner in corners:
         process, vdd, temp, passives = table[corner]

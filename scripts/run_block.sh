@@ -14,11 +14,11 @@ deck=$1
 corner=$2
 
 # resolve corner
-passives=
+passives=typ
 case $corner in
     tt)     section=mos_tt; vdd=1.20; temp=27 ;;
-    ss)     section=mos_ss; vdd=1.08; temp=-20 ;;
-    ff)     section=mos_ff; vdd=1.32; temp=100 ;;
+    ss)     section=mos_ss; vdd=1.08; temp=-20; passives=wcs ;;
+    ff)     section=mos_ff; vdd=1.32; temp=100; passives=bcs ;;
     sf)     section=mos_sf; vdd=1.08; temp=100 ;;
     fs)     section=mos_fs; vdd=1.32; temp=-20 ;;
     ss_hot) section=mos_ss; vdd=1.08; temp=100 ;;
@@ -69,23 +69,21 @@ sed -e "s/^\.lib cornerMOSlv\.lib mos_[a-z_]*/.lib cornerMOSlv.lib $section/" \
 grep -q '^\.temp ' "$copy" || sed -i "/^\.param vdd=/a .temp $temp" "$copy"
 
 # set the passive corners
-# A deck that uses no kit resistor or capacitor has no cornerRES or cornerCAP line, so both
-# sections are added under the MOS line and the run is the same as at tt.
-if [ -n "$passives" ]; then
-    for kind in RES:res CAP:cap; do
-        library=corner${kind%%:*}.lib
-        line=".lib $library ${kind#*:}_$passives"
-        count=$(grep -c "^\.lib $library " "$copy" || true)
-        case $count in
-            0) sed -i "/^\.lib cornerMOSlv\.lib /a $line" "$copy" ;;
-            1) sed -i "s/^\.lib $library .*/$line/" "$copy" ;;
-            *) echo "run_block: $deck has $count $library lines, needs at most 1" >&2; exit 1 ;;
-        esac
-    done
-fi
+# The sense core's bias cell holds a kit resistor, so every deck gets both sections, added under the
+# MOS line where the deck has none; ss and ff take the lock's wcs and bcs.
+for kind in RES:res CAP:cap; do
+    library=corner${kind%%:*}.lib
+    line=".lib $library ${kind#*:}_$passives"
+    count=$(grep -c "^\.lib $library " "$copy" || true)
+    case $count in
+        0) sed -i "/^\.lib cornerMOSlv\.lib /a $line" "$copy" ;;
+        1) sed -i "s/^\.lib $library .*/$line/" "$copy" ;;
+        *) echo "run_block: $deck has $count $library lines, needs at most 1" >&2; exit 1 ;;
+    esac
+done
 
 # run ngspice beside the kit's spiceinit
-echo "run_block: $deck at $corner ($section${passives:+, passives $passives}, $vdd V, $temp C)"
+echo "run_block: $deck at $corner ($section, passives $passives, $vdd V, $temp C)"
 cmp -s "$spiceinit" "$out/.spiceinit" || cp "$spiceinit" "$out/.spiceinit"
 status=0
 (cd "$out" && ngspice -b "$name.sp") > "$log" 2>&1 || status=$?

@@ -72,6 +72,15 @@ def test_passive_corners_added_to_a_deck_without_them():
     assert sorted(lines[2:4]) == [".lib cornerCAP.lib cap_wcs", ".lib cornerRES.lib res_wcs"]
 
 
+@pytest.mark.parametrize("corner, passives", [("tt", "typ"), ("ss", "wcs"), ("ff", "bcs"), ("ss_hot", "typ")])
+def test_lock_corners_take_the_lock_passives(corner, passives):
+    print(f"RC deck at {corner}: passive sections {passives}")
+    done = run_block(CASES / "block_rc.sp", corner)
+    assert done.returncode == 0
+    lines = (ROOT / "build" / "blocks" / f"block_rc_{corner}.sp").read_text().splitlines()
+    assert sorted(lines[2:4]) == [f".lib cornerCAP.lib cap_{passives}", f".lib cornerRES.lib res_{passives}"]
+
+
 def test_two_passive_corner_lines_fail():
     assert run_block(CASES / "block_passives_twice.sp", "tt_bcs").returncode != 0
 
