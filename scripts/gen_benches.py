@@ -212,6 +212,8 @@ def power_schedule():
 MACRO_NODES = ["v(CLK)", "v(Q0)", "v(Q1)", "v(Q2)", "v(Q3)", "v(xdut.SAE)", "v(xdut.PCH_N)"]
 SPLIT_NODES = [f"v(xdut.SA_P{bit})" for bit in range(BITS)] + [f"v(xdut.SA_N{bit})" for bit in range(BITS)]
 WORDLINES = [f"v(xdut.WL{row})" for row in range(ROWS)]
+LOGIC_OPTIONS = ["* Bit errors need only the logic levels, so the truncation error may be twice the default.",
+                 ".options trtol=14"]
 
 
 def main():
@@ -231,8 +233,7 @@ def main():
     text = deck("Arksense pattern: checkerboard and inverse on every cell of one column address", schedule,
                 MACRO_NODES + WORDLINES, "pattern.dat",
                 finals=[f"v(xdut.xarray.xc_{row}_{column}.q)" for row in range(ROWS) for column in range(16)],
-                options=["* Bit errors need only the logic levels, so the truncation error may be twice the default.",
-                         ".options trtol=14"])
+                options=LOGIC_OPTIONS)
     text = _column_sources(text)
     (OUT / "pattern.sp").write_text(text)
 
@@ -241,8 +242,7 @@ def main():
     (OUT / "address.sp").write_text(deck("Arksense address: each row's number written to column address 0 and read back", address,
                                          MACRO_NODES + WORDLINES, "pattern.dat",
                                          finals=[f"v(xdut.xarray.xc_{row}_{column}.q)" for row in range(ROWS) for column in range(16)],
-                                         options=["* Bit errors need only the logic levels, so the truncation error may be twice the default.",
-                         ".options trtol=14"]))
+                                         options=LOGIC_OPTIONS))
 
     power = power_schedule()
     text = deck("Arksense power: continuous reads at 100 MHz", power, ["v(CLK)", "v(Q0)", "v(VDD)", "i(Vdd)"], "power.dat")

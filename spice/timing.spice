@@ -99,8 +99,8 @@ XRW1 RWL rwln VDD VSS timing_inv wn=0.6u wp=1.2u
 Crwl RWL VSS 3f $ wire estimate
 
 * replica column, k = 6 pull-down cells
-* The sensed node carries about 61 fF at every code, so six cells end the wordline at a split
-* near 100 mV.
+* The sensed node carries about 56 fF at every code, and six cells end the wordline at a split
+* of 97 to 131 mV over the corners.
 XRC0 RBL RWL VDD VSS timing_pull
 XRC1 RBL RWL VDD VSS timing_pull
 XRC2 RBL RWL VDD VSS timing_pull
