@@ -141,7 +141,7 @@ The whole CI run, from a clean clone of commit f694e0e with an empty HOME on eig
 
 The drawn core's trim_ends runs take 59 run-minutes against 27 in the first slice's runs, because its offset of 20 to 31 mV at code 0 needs the wider search window of 200 mV a side.
 
-The cost of one macro cycle and one strobe, from ngspice's own statistics (`rusage all`), was measured on copies of the CI decks at tt on 2026-12-26, each run as one thread on a host loaded with other simulations, so the CPU seconds of the three macro runs compare with each other but not with the strobe. The core in these runs is the second slice with the study's 14.4 um pair; the 9.6 um pair of the release has the same devices.
+The cost of one macro cycle and one strobe, from ngspice's own statistics (`rusage all`), was measured on copies of the CI decks at tt on 2026-12-26, on the schematic netlists, each run as one thread on a host loaded with other simulations, so the CPU seconds of the three macro runs compare with each other but not with the strobe. The core in these runs is the second slice with the study's 14.4 um pair; the 9.6 um pair of the release has the same devices.
 
 | Circuit | Equations | Time points | Newton iterations | Transient CPU s |
 |---|---|---|---|---|

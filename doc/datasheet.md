@@ -45,9 +45,9 @@ In a write, SAE is suppressed and Q holds the last read. The write drivers pull 
 
 ### Sense amplifiers
 
-Each of the four slices is a StrongARM latch. Its input pair is 9.6/0.26 um, its latch NMOS 6/0.26 um and its latch PMOS 3/0.13 um, and its tail switch sits on a current source of 144 fingers of 0.3/0.26 um, biased from one threshold-referenced cell for the whole core (about 0.4 mA a slice while SAE is high at tt). SAE low resets and equalizes the latch, the pair's drains and the tail.
+Each of the four slices is a StrongARM latch. Its input pair is 9.6/0.26 um, its latch NMOS 6/0.26 um and its latch PMOS 3/0.13 um, and its tail switch sits on a current source of 144 fingers of 0.3/0.26 um, biased from one threshold-referenced cell for the whole core (397 uA a slice while SAE is high at tt, 436 uA at ss and 334 uA at ff, from the slice study's tail-bias deck `slice_tail_bias.sp`, schematic). SAE low resets and equalizes the latch, the pair's drains and the tail.
 
-The trim adds current to one side of the latch. A unit is one 0.15/0.26 um device on each input, both draining into the same side, and a 0.15/0.13 um switch in their common source that the code closes. Weight W has W units, and the magnitude bits select weights 1, 2, 4, 8 and 16 on the side that the sign bit names, so 31 units a side give the codes -31 to +31. The unit's gates never leave their inputs, so the load of each slice input does not move with the code (0.003 to 0.044 % over codes 0, +31 and -31 on the drawn core).
+The trim adds current to one side of the latch. A unit is one 0.15/0.26 um device on each input, both draining into the same side, and a 0.15/0.13 um switch in their common source that the code closes. Weight W has W units, and the magnitude bits select weights 1, 2, 4, 8 and 16 on the side that the sign bit names, so 31 units a side give the codes -31 to +31. The unit's gates never leave their inputs, so the load of each slice input does not move with the code (0.003 to 0.044 % over codes 0, +31 and -31 on the extracted drawn core, in the CI run of commit f694e0e).
 
 ## Trim mode
 

@@ -135,7 +135,7 @@ Open after the study, for the slice in the macro:
 
 The macro now carries the chosen slice (`spice/sense_core.spice`), with three changes from the study's candidate.
 
-- The input pair is 9.6/0.26 um with eight fingers, not 14.4 um. With 14.4 um the range at ss was 26.5 mV a side against the row's 40 mV. Wider units (0.24 um) made it worse (25.6 mV), because a unit's twin on the other input adds as much gain into its side as the unit adds current (`doc/attempts/trim_range_1.md`). The 9.6 um pair gives 41.8 mV at ss and 78.7 mV at tt, so the step at tt moves up to about 2.5 mV and at ff to about 3.9 mV.
+- The input pair is 9.6/0.26 um with eight fingers, not 14.4 um. With 14.4 um the range at ss was 26.5 mV a side against the row's 40 mV (model bench, 2026-12-26, schematic). Wider units (0.24 um) made it worse (25.6 mV), because a unit's twin on the other input adds as much gain into its side as the unit adds current (`doc/attempts/trim_range_1.md`). The 9.6 um pair gives 41.8 mV at ss and 78.7 mV at tt (the model bench's strobes at codes -31, 0 and +31, 2026-12-26, schematic), and in the CI run of commit f694e0e the step is 2.06 to 2.87 mV at tt and 3.44 to 4.48 mV at ff.
 - Trim weight W is one kit device line with m=W rather than W instances. The kit scales its threshold and mobility mismatch by 1/sqrt(m), as for W separate units, and draws the 4 nm width error once for the weight, which errs on the wide side for a 0.15 um unit. The drawn core has W separate units on one source net, which LVS combines. A slice has 131 devices against the first slice's 290, and the core 535 against about 1,160.
 - One threshold-referenced bias cell serves the four tail sources.
 
