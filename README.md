@@ -56,6 +56,8 @@ The macro's rows come from transistor-level simulation of the schematic netlists
 | The model's bitline split at sense-enable at code 0, from the read current, sensed capacitance and replica delay that the block benches give at the corner | at least 60, at most 180 | 146.61 | mV | ff | 129.43 | 146.61 | met on the schematic |
 | Six strobes of the mux and sense core at codes 0, +31 and -31 with 5 mV across the bitlines: wrong decisions of any slice | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
+With the drawn core in the macro, access at ss and read power at tt fail their limits. The stretch row on access at ss is met on the schematic core only. The split rows (the bitline split at sense-enable, the model against transistors, and the model's split at code 0) are taken at the sense-amplifier inputs, behind the column mux, where the split is smaller than on the bitlines.
+
 The offset bench prints each of the four slices' offsets as offset_mv, and signoff takes a statistic over one value a sample, so the stretch row offset_sigma is not measured (tool: signoff's note in the same run, and a `tool:` row in `signoff/pending`). `scripts/offset_sigma.py` stands in: `make test` runs it after signoff, and it takes the sigma over all 120 values of the run's offset logs (30 samples of four slices at tt, n - 1 in the divisor) against the row's 6 mV, failing if a sample's log is missing or prints other than four values. Over the logs of this run, schematic, it gives 4.64 mV.
 
 The trim step follows the corner (0.89 to 1.55 mV at ss, 2.06 to 2.87 mV at tt and 3.44 to 4.48 mV at ff), and the offset after trim, which lies anywhere up to one step, passes 3 mV in one slice at tt and seven of twenty at ff. Both rows stay pending.

@@ -2,7 +2,7 @@
 
 Arksense is a 64-word by 4-bit synchronous single-port SRAM macro on IHP SG13G2 low-voltage devices. A read is self-timed by a replica bitline, which fires sense-enable and ends the wordline at a bitline split of about 100 mV. Four StrongARM sense amplifiers resolve the split, and each has a 6-bit sign-magnitude trim of its offset. The trim codes are found on chip by the `trim_ctrl` controller and can be programmed into fuses.
 
-Every figure of the macro here comes from a transistor-level simulation of the schematic netlists, with estimated wire loads, the sense core included, unless it says otherwise. The sense core is drawn (`layout/sense_core.py`, picture below) and extracted, and the figures marked "drawn core" come from its extracted netlist or its drawn geometry. The macro's benches do not simulate the extracted core yet. The figures of the read path model are marked as such, and the controller's come from logic simulation and the OpenROAD flow. Each table names the run that made it.
+Every figure of the macro here comes from a transistor-level simulation of the schematic netlists, with estimated wire loads, the sense core included, unless it says otherwise. The sense core is drawn (`layout/sense_core.py`, picture below) and extracted, and the figures marked "drawn core" come from its extracted netlist or its drawn geometry. The macro's benches do not simulate the extracted core yet. With the drawn core in the macro, access at ss and read power at tt fail their limits. The figures of the read path model are marked as such, and the controller's come from logic simulation and the OpenROAD flow. Each table names the run that made it.
 
 ## Pins
 
@@ -91,14 +91,14 @@ All figures below come from the CI run of commit f694e0e recorded in `doc/signof
 
 | Figure | Source | tt | ss | ff | Specification |
 |---|---|---|---|---|---|
-| Access time, CLK to Q at VDD/2 (ns) | schematic | 1.28 to 1.39 | 2.00 to 2.17 | 0.99 to 1.07 | at most 3.5 (stretch 2.5 at ss, met) |
-| Bitline split at SAE, trim codes 0, +31 and -31 (mV) | schematic | 112 to 114 | 97 to 100 | 130 to 131 | 60 to 180 |
+| Access time, CLK to Q at VDD/2 (ns) | schematic | 1.28 to 1.39 | 2.00 to 2.17 | 0.99 to 1.07 | at most 3.5 (stretch 2.5 at ss, met on the schematic core only). With the drawn core in the macro, access at ss and read power at tt fail their limits. |
+| Split at the sense-amplifier inputs at SAE, trim codes 0, +31 and -31 (mV) | schematic | 112 to 114 | 97 to 100 | 130 to 131 | 60 to 180 |
 | Bit errors, checkerboard and inverse, every cell | schematic | 0 | 0 | 0 | 0 |
-| Power in continuous reads at 100 MHz (mW) | schematic | 0.237 | | | at most 0.3 at tt |
+| Power in continuous reads at 100 MHz (mW) | schematic | 0.237 | | | at most 0.3 at tt. With the drawn core in the macro, access at ss and read power at tt fail their limits. |
 | Trim range on each side (mV) | schematic | 78.8 to 79.0 | 42.0 to 42.1 | 121.0 to 121.1 | at least 40 |
-| Trim step (mV) | schematic | 2.06 to 2.87 | 0.89 to 1.55 | 3.44 to 4.48 | 1.3 to 2.5, missed at every corner |
+| Trim step (mV) | schematic | 2.06 to 2.87 | 0.89 to 1.55 | 3.44 to 4.48 | 1.3 to 2.5, missed at every corner. On the drawn core the steps at the major carries are several times the schematic's, and the offset after trim fails 3 mV by more than the schematic figures show. |
 | Untrimmed offset sigma, four slices, 30 samples (mV) | schematic | 4.64 | | | stretch, at most 6; `scripts/offset_sigma.py` over the 120 values of the run's logs, since signoff judges one value a sample |
-| Offset after trim, codes found at that corner, worse of after a 1 and after a 0 (mV) | schematic | at most 3.06 | at most 1.16 | at most 4.15 | at most 3, missed at tt and ff |
+| Offset after trim, codes found at that corner, worse of after a 1 and after a 0 (mV) | schematic | at most 3.06 | at most 1.16 | at most 4.15 | at most 3, missed at tt and ff. On the drawn core the steps at the major carries are several times the schematic's, and the offset after trim fails 3 mV by more than the schematic figures show. |
 | Offset after a 1 less offset after a 0, code 0, 100 MHz strobes (steps) | schematic | at most 0.004 | at most 0.034 | at most 0.006 | at most 0.3, a row of the project's own |
 | Noise of the integration phase, estimate from .noise (mV rms) | schematic | 0.298 | | | at most 1 at tt |
 | Model split against transistors, largest error (%) | model and schematic | 2.25 | 1.43 | 3.39 | at most 12 |
@@ -118,7 +118,7 @@ The split no longer moves with the trim code, since a trim unit's gates stay on 
 
 ![Split over corners and codes](split_corners.png)
 
-The plots are drawn by `scripts/plots.py` (`make plots`) from the same CI run (schematic). The offset histogram before trim holds all four slices of the 30 samples at tt, and after trim the worse of the offsets after a 1 and after a 0 of each slice in the five samples at each corner, with the code that `trim_ctrl` found there. The split plot holds every slice of every read of the read bench.
+The plots are drawn by `scripts/plots.py` (`make plots`) from the same CI run (schematic). The offset histogram before trim holds all four slices of the 30 samples at tt, and after trim the worse of the offsets after a 1 and after a 0 of each slice in the five samples at each corner, with the code that `trim_ctrl` found there. The split plot holds the split at the sense-amplifier inputs of every slice of every read of the read bench.
 
 ### Drawn sense core
 
