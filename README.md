@@ -139,7 +139,7 @@ Each bench run is one ngspice thread in a folder of its own. The times below are
 | faults: strobe with fault_slice_sizing, three corners | 1 | | | | 2 |
 | faults: controller_bench with fault_majority, LVS with fault_layout_finger | 2 | | | | under 0.5 |
 
-The whole CI run, from a clean clone of commit f694e0e with an empty HOME on eight cores and nothing else running, took 4,429 s (74 minutes) of wall time and 480 CPU-minutes (28,685 s user and 126 s system time of `.ci/run`). The last clean-clone run of the first slice, of commit 8b638dd on the same kind of machine, took 6,438 s and 701 CPU-minutes. The second slice took the core from about 1,160 devices to 535 and a strobe from 9.5 to 5.8 CPU-seconds, and the pattern and address decks now allow twice the default truncation error. The run still misses the plan's CPU budget, an aim of 240 and at most 320 CPU-minutes: `signoff/pending` (cpu_budget) and `doc/attempts/` hold the reason and the attempts. 480 CPU-minutes need at least four busy cores to finish within CI's 120 minutes, and the twelve pattern runs alone take about 165 of them. The fault rerun of the model at three corners starts after every other run and ends the run at 73 minutes, where the other runs end by 63.
+The last whole CI run, of commit dfeeee8 on 2026-12-27 from a clean clone with an empty HOME on eight cores and nothing else running, took 4,075 s (68 minutes) of wall time and 417 CPU-minutes (24,990 s user and 59 s system time of `.ci/run`), exited 0 and gave the same two results tables as the run of f694e0e. The whole CI run, from a clean clone of commit f694e0e with an empty HOME on eight cores and nothing else running, took 4,429 s (74 minutes) of wall time and 480 CPU-minutes (28,685 s user and 126 s system time of `.ci/run`). The last clean-clone run of the first slice, of commit 8b638dd on the same kind of machine, took 6,438 s and 701 CPU-minutes. The second slice took the core from about 1,160 devices to 535 and a strobe from 9.5 to 5.8 CPU-seconds, and the pattern and address decks now allow twice the default truncation error. The run still misses the plan's CPU budget, an aim of 240 and at most 320 CPU-minutes: `signoff/pending` (cpu_budget) and `doc/attempts/` hold the reason and the attempts. 480 CPU-minutes need at least four busy cores to finish within CI's 120 minutes, and the twelve pattern runs alone take about 165 of them. The fault rerun of the model at three corners starts after every other run and ends the run at 73 minutes, where the other runs end by 63.
 
 The drawn core's trim_ends runs take 59 run-minutes against 27 in the first slice's runs, because its offset of 20 to 31 mV at code 0 needs the wider search window of 200 mV a side.
 

@@ -2,6 +2,8 @@
 
 The figures in the README and the datasheet come from one run of `bash .ci/run` in a clean clone of commit f694e0e, made on 2026-12-26 with `CI=true` and an empty HOME on eight cores with nothing else running. It ran the unit tests (266 passed), then `signoff run signoff/arksense.toml` and `signoff run signoff/sense_core.toml -j 2` side by side. The run took 4,429 s of wall time and 480 CPU-minutes (28,685 s user and 126 s system time), and `.ci/run` exited 0.
 
+The last whole run, of commit dfeeee8 on 2026-12-27 in a clean clone with an empty HOME on eight cores with nothing else running, ran 270 unit tests, all passed, and gave the same two tables, fault results and offset sigma (4.64 mV) as that of f694e0e. It took 4,075 s of wall time and 417 CPU-minutes (24,990 s user and 59 s system time of `.ci/run`, read from `/usr/bin/time -v`), and `.ci/run` exited 0. The figures below are those of the run of f694e0e.
+
 Both configurations ended in SIGNOFF OPEN: every item that failed is listed in `signoff/pending`. The macro's rows were simulated on the schematic netlists with estimated wire loads, the sense core included; the rows of `sense_core.toml` other than its layout rows simulate the extracted drawn core. The model rows compare the read path model, with parameters from block decks on the schematic, with a transistor read of the schematic read path, and the controller's rows come from Icarus and the OpenROAD flow.
 
 | Result | Rows |
